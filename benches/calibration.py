@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Power-up calibration of the whole stage with sg_cal through d_cosim: cycles to done and the code reached.
+On a mismatch sample it also runs the bit-for-bit trim search of the same sample and prints how far apart
+the two codes are, so a logic whose decision sense or trim order is wrong fails there."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import stagesim
+import trim_search
+
+RELEASE = 2.5e-6             # rst_n, after the bias and both common-mode loops settle
+RUN_END = 10e-6
+TRIM = [f"trim{bit}" for bit in reversed(range(6))]
+
+
+def cosim_deck(files, model):
+    outputs = ["done", "cmp_clk", "ota_rst", "cal", *TRIM]
+    buffers = "\n".join(f"xbuffer_{name} {name}_logic 0 0 vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_2" for name in outputs)
+    return f"""calibration: the stage with sg_cal from power-up to done
+{files}
+vsupply vdd_source 0 pwl(0 0 1u {{vdd}})
+rsupply vdd_source vdd 0.5
+xsupplies vdd_logic vcm iref bench_supplies
+vclock clk_source 0 pulse(0 {{vdd}} {trim_search.FIRST_EDGE} 0.2n 0.2n 99.8n {trim_search.PERIOD})
+rclock clk_source clk 50
+vinp inp_source 0 pwl(0 0 1u 0.9)
+vinn inn_source 0 pwl(0 0 1u 0.9)
+rinp inp_source inp 100
+rinn inn_source inn 100
+vreset reset_source 0 pwl(0 0 {RELEASE} 0 {RELEASE + 0.1e-9} {{vdd}})
+rreset reset_source reset_pin 100
+
+* LOGIC
+xclock_in clk 0 0 vdd_logic vdd_logic clock_logic sky130_fd_sc_hd__buf_1
+xreset_in reset_pin 0 0 vdd_logic vdd_logic reset_logic sky130_fd_sc_hd__buf_1
+abridge_in [cmp reset_logic clock_logic] [cmp_digital reset_digital clock_digital] to_digital
+.model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p
+alogic [cmp_digital reset_digital clock_digital] [{" ".join(f"{name}_digital" for name in outputs)}] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["{model}"]
+abridge_out [{" ".join(f"{name}_digital" for name in outputs)}] [{" ".join(f"{name}_logic" for name in outputs)}] to_analog
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
+{buffers}
+cdone done 0 20f
+
+* STAGE AND SAR LOAD
+xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb sample_gain
+xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
+xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
+
+.control
+save clk reset_pin done cal {" ".join(TRIM)} outp outn cmp
+tran 0.2n {RUN_END}
+meas tran released when v(reset_pin)=0.9 rise=1
+meas tran finished when v(done)=0.9 rise=1
+let read = finished + 50n
+{chr(10).join(f"meas tran level_{name} find v({name}) at=$&read" for name in TRIM)}
+let code = {" + ".join(f"{2 ** (5 - index)} * (level_{name} gt 0.9)" for index, name in enumerate(TRIM))}
+echo "released_s = $&released"
+echo "finished_s = $&finished"
+echo "code = $&code"
+.endc
+.end
+"""
+
+
+def edges_between(start, end):
+    """Rising clock edges after start, up to and including the one that precedes end."""
+    first = math.floor((start - trim_search.FIRST_EDGE) / trim_search.PERIOD) + 1
+    last = math.floor((end - trim_search.FIRST_EDGE) / trim_search.PERIOD)
+    if end <= start:
+        raise ValueError("done rose before reset was released")
+    return last - first + 1
+
+
+def main():
+    env = stagesim.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    built = stagesim.ROOT / "build" / "sg_cal.vvp"
+    if not built.is_file():
+        raise stagesim.SimulationError(f"{built} is not built (make rtl)")
+    # ngspice lowers the case of the path in sim_args, so the model is linked beside the deck.
+    link = folder / "sg_cal.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(built)
+
+    files = stagesim.stage_files(env)
+    result = stagesim.run(cosim_deck(files, "./sg_cal.vvp"), "calibration", folder, ["released_s", "finished_s", "code"])
+    cycles = edges_between(result["released_s"], result["finished_s"])
+    print(f"done_cycles = {cycles}")
+    print(f"code = {result['code']:.0f}")
+
+    if os.environ.get("SIGNOFF_SEED"):
+        plan = trim_search.Plan()
+        found = stagesim.run(trim_search.search_deck(files, plan, float(env["SIGNOFF_VDD"])), "search", folder, ["code"])
+        print(f"code_search = {found['code']:.0f}")
+        print(f"code_error = {abs(result['code'] - found['code']):.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (stagesim.SimulationError, ValueError, OSError) as error:
+        print(f"calibration bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

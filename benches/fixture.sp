@@ -1,0 +1,32 @@
+* bench fixture of the sample-and-gain stage
+
+* SUPPLIES AND REFERENCES
+* Everything ramps with vdd over 1 us, so no junction is forward-biased at power-up.
+.subckt bench_supplies vdd_logic vcm iref
+vlogic logic_source 0 pwl(0 0 1u {vdd})
+rlogic logic_source vdd_logic 0.5
+vreference vcm_source 0 pwl(0 0 1u 0.9)
+rreference vcm_source vcm 1k
+creference vcm 0 100p
+ireference iref 0 pwl(0 0 1u 10u)
+rireference iref 0 10Meg
+cireference iref 0 1p
+.ends bench_supplies
+
+* SAR LOAD
+* One SAR input: 1 pF of cap_mim_m3_1 behind a feedback-size gate. It holds the
+* previous sample until sar_trk reconnects it.
+.subckt sar_load out held trk trkb vdd vss
+xswitch out held trk trkb vdd vss tgate_fb
+xunit1 held vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xunit2 held vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xunit3 held vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xunit4 held vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+xunit5 held vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+.ends sar_load
+
+* LOGIC PIN
+* A logic input of the stage, driven as the calibration logic drives it.
+.subckt logic_pin in out vdd vss
+xbuffer in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
+.ends logic_pin

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Offset at the stage input before and after the power-up trim search, run bit for bit on the transistors."""
+
+import sys
+
+import stagesim
+
+PERIOD = 200e-9
+FIRST_EDGE = 1e-6
+EDGE_DELAY = 0.5e-9          # registered outputs of the calibration logic
+RESET_CYCLES = 1
+INTEGRATE_CYCLES = 3
+BITS = 6
+MID_SCALE = 32
+
+
+def edge(cycle):
+    """Time of the rising clock edge that starts the sample phase of a cycle."""
+    return FIRST_EDGE + cycle * PERIOD
+
+
+class Plan:
+    """Cycle numbers of the sequence: offset before, the search, offset after."""
+
+    def __init__(self, start_cycle=12):
+        self.before = [start_cycle - 3, start_cycle - 2]
+        self.cal_on = start_cycle
+        self.bit_cycles = RESET_CYCLES + INTEGRATE_CYCLES + 1
+        self.bit_start = [self.cal_on + 1 + bit * self.bit_cycles for bit in range(BITS)]
+        self.decide = [start + RESET_CYCLES + INTEGRATE_CYCLES + 1 for start in self.bit_start]
+        self.cal_off = self.decide[-1]
+        # The first hold phase after calibration is skipped: its feedback capacitors still hold calibration charge.
+        self.after = [self.cal_off + 2, self.cal_off + 3]
+        self.end = self.after[-1] + 2
+
+    def held_time(self, cycle):
+        """A moment after the SAR load has taken the output of the hold phase that ends at edge(cycle + 1)."""
+        return edge(cycle + 1) + 10e-9
+
+
+def pwl(points):
+    """A logic source from (time, level) steps, with 100 ps edges."""
+    text = ["0 0"]
+    level = 0
+    for time, new in points:
+        if new != level:
+            text.append(f"{time:.4e} {{{level}*vdd}} {time + 100e-12:.4e} {{{new}*vdd}}")
+            level = new
+    return " ".join(text)
+
+
+def sequence_sources(plan):
+    cal = [(edge(plan.cal_on) + EDGE_DELAY, 1), (edge(plan.cal_off) + EDGE_DELAY, 0)]
+    reset, compare = [(edge(plan.cal_on) + EDGE_DELAY, 1)], []
+    for start in plan.bit_start:
+        reset += [(edge(start) + EDGE_DELAY, 1), (edge(start + RESET_CYCLES) + EDGE_DELAY, 0)]
+        strobe = start + RESET_CYCLES + INTEGRATE_CYCLES
+        compare += [(edge(strobe) + EDGE_DELAY, 1), (edge(strobe + 1) + EDGE_DELAY, 0)]
+    return "\n".join([
+        f"vcal cal_in 0 pwl({pwl(cal)})",
+        f"vreset reset_in 0 pwl({pwl(reset)})",
+        f"vcompare compare_in 0 pwl({pwl(compare)})",
+    ])
+
+
+def decision_lines(bit, vdd):
+    """Keep or clear the trial bit on the comparator's latch, then try the next one."""
+    lines = ["let decision = v(cmp)[length(v(cmp)) - 1]",
+             f"if decision > {vdd / 2:.4f}",
+             f"  alter vtrim{bit} dc = 0",
+             f"  let bit{bit} = 0",
+             "end"]
+    if bit > 0:
+        lines += [f"alter vtrim{bit - 1} dc = {vdd:.4f}", f"let bit{bit - 1} = 1"]
+    lines += [f'echo "decision on bit {bit}: comparator $&decision V"', "resume"]
+    return "\n".join(lines)
+
+
+def search_deck(files, plan, vdd):
+    """One transient: mid-scale trim in normal operation, the search in calibration mode,
+    then normal operation at the found code. Each decision stops the run, reads the
+    comparator's latch and alters the trim sources before it resumes."""
+    stops = "\n".join(f"stop when time = {edge(cycle) + 2 * EDGE_DELAY:.4e}" for cycle in plan.decide)
+    trims = "\n".join(f"vtrim{bit} trim_in{bit} 0 dc {{{int(bit == 5)}*vdd}}" for bit in range(BITS))
+    pins = "\n".join(f"xtrim{bit} trim_in{bit} trim{bit} vdd_logic 0 logic_pin" for bit in range(BITS))
+    trim_bits = "\n".join(f"let bit{bit} = {int(bit == BITS - 1)}" for bit in range(BITS))
+    decisions = "\n".join(decision_lines(bit, vdd) for bit in reversed(range(BITS)))
+    measures = []
+    for name, cycles in (("before", plan.before), ("after", plan.after)):
+        for index, cycle in enumerate(cycles):
+            measures.append(f"meas tran {name}{index} find held_diff at={plan.held_time(cycle):.4e}")
+    return f"""trim search on the stage
+{files}
+vsupply vdd_source 0 pwl(0 0 1u {{vdd}})
+rsupply vdd_source vdd 0.5
+xsupplies vdd_logic vcm iref bench_supplies
+vclock clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE} 0.2n 0.2n 99.8n {PERIOD})
+rclock clk_source clk 50
+vinp inp_source 0 pwl(0 0 1u 0.9)
+vinn inn_source 0 pwl(0 0 1u 0.9)
+rinp inp_source inp 100
+rinn inn_source inn 100
+{sequence_sources(plan)}
+xcal cal_in cal vdd_logic 0 logic_pin
+xreset reset_in ota_rst vdd_logic 0 logic_pin
+xcompare compare_in cmp_clk vdd_logic 0 logic_pin
+{trims}
+{pins}
+xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb sample_gain
+xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
+xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
+.control
+save heldp heldn cmp
+{stops}
+{trim_bits}
+tran 1n {edge(plan.end):.4e}
+{decisions}
+let held_diff = v(heldp) - v(heldn)
+{chr(10).join(measures)}
+let precal = (before0 + before1) / 4 * 1000
+let postcal = (after0 + after1) / 4 * 1000
+let code = {" + ".join(f"bit{bit} * {2 ** bit}" for bit in range(BITS))}
+echo "code = $&code"
+echo "offset_precal_mv = $&precal"
+echo "offset_mv = $&postcal"
+.endc
+.end
+"""
+
+
+def main():
+    env = stagesim.environment()
+    plan = Plan()
+    found = stagesim.run(search_deck(stagesim.stage_files(env), plan, float(env["SIGNOFF_VDD"])), "search", env["SIGNOFF_DIR"],
+                         ["code", "offset_precal_mv", "offset_mv"])
+    print("note: offsets at the stage input, half the differential output with the inputs at vcm")
+    print(f"code = {found['code']:.0f}")
+    print(f"offset_precal_mv = {found['offset_precal_mv']:.4f}")
+    print(f"offset_mv = {found['offset_mv']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (stagesim.SimulationError, OSError) as error:
+        print(f"trim search failed: {error}", file=sys.stderr)
+        sys.exit(1)

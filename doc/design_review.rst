@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the
+requirements and the plan. Each finding below names the failing case, its
+severity, the fix now in the design, and the test or run that covers it.
+"Open" means the covering run exists but its row is not yet met, or the part
+is not built yet; signoff/pending lists each such item.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One switched-capacitor CMFB cannot set the common mode of both
+       stages: driving a first-stage device closes a loop with positive
+       gain, and leaving the first stage out lets its outputs drift to a
+       rail (DC operating point, every corner).
+     - serious
+     - The output SC CMFB drives the second-stage PMOS loads. The first
+       stage has its own continuous-time loop on its NMOS sinks,
+       referenced to a replica of the second-stage gate voltage.
+     - loop bench (cm_pm_deg, smaller of both loops), startup bench at
+       every corner.
+   * - Transmission gates of standard devices barely conduct mid-rail at
+       ss, -40 C, 1.62 V (219 kOhm and 243 kOhm at 0.9 V for W = 10 um).
+     - serious
+     - Gates of nfet_01v8_lvt with pfet_01v8, sized from an on-resistance
+       sweep at ss_cold (input path 3 kOhm or less, feedback and reset
+       1.5 kOhm or less).
+     - tests/tgate_ron.sp in ``make test``; settling and function rows at
+       ss_cold.
+   * - The switches at VCM have 0.72 V of gate drive at 1.62 V, and with
+       the body at ground the threshold is above it.
+     - serious
+     - sw_vcm is nfet_01v8_lvt in a deep n-well with its p-well tied to
+       vcm, L of 0.5 um or more.
+     - tests/tgate_ron.sp; function and settling rows at ss_cold.
+   * - The trim window (0.476 mV to 0.5 mV a step) leaves no room for
+       mismatch, and the rows see only nominal corners.
+     - serious
+     - The DAC steers all 63 units (zero between codes 31 and 32). The
+       window is split between corner spread, replica compression and
+       margin. The replica reference that tracks gm/Id is still open: the
+       first cut takes the unit current from the bias.
+     - trim bench (trim_step, trim_span); the offset row's ten seeds at
+       four corners. Open: the replica reference and the trim spread
+       target over seeds.
+   * - The slew is set by the first stage (I_tail/2Cc, 42 V/us), so a
+       fault planted in the second-stage mirror would escape the settling
+       row.
+     - serious
+     - The slew budget is corrected, and the planted settling fault is
+       the first stage's tail mirror at a quarter of its ratio.
+     - Open: the [[fault]] entry on the settling row is not built yet.
+   * - Forty mismatch runs of the whole-stage calibration with the logic
+       would not fit CI on two cores.
+     - serious
+     - The offset row comes from a trim-search command bench on the
+       transistors that runs the logic's sequence bit for bit and stops
+       the transient at each decision. The calibration with the logic
+       runs once a corner for the cycle count.
+     - trim_search and calibration benches; the measured CPU time of each
+       bench is in the README.
+   * - "Input-referred" was not defined, and the two readings differ by
+       about 17 percent.
+     - serious
+     - The trim rows refer to the OTA input, the offset rows to the stage
+       input (half the differential output offset).
+     - trim bench (OTA input) and trim_search (stage input), each saying
+       which in its output.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - The Ahuja non-dominant poles form a lightly damped pair, so gain
+       margin binds before phase margin.
+     - The loop bench prints the gain margin beside both phase margins.
+     - loop bench (gm_db).
+   * - The worst feedback factor and noise are at ff_hot, where the
+       capacitors are low.
+     - The budget counts ff_hot as the noise corner.
+     - noise bench at every corner.
+   * - DC gain at +1 V and 1.62 V leaves 0.22 V for the second-stage PMOS.
+     - Its saturation voltage is budgeted at 0.12 V or less at ss_hot.
+     - openloop bench, least gain over the whole swing.
+   * - A replica divider below 1 MOhm on vcm drops it through the bench's
+       1 kOhm.
+     - The divider is 1 MOhm or more.
+     - Open: the replica reference is not built yet.
+   * - Resetting only the outputs leaves the first stage saturated between
+       calibration trials.
+     - The reset shorts both stages' outputs.
+     - trim_search and calibration benches.
+   * - After calibration the feedback capacitors hold stale charge.
+     - cal falls on the edge that starts p1, and the offset reading after
+       the search skips the first hold phase.
+     - trim_search bench.
+   * - Benches that hold vcm and the inputs while the supply ramps
+       forward-bias switch junctions.
+     - vcm, the inputs and iref ramp with vdd in every bench.
+     - every bench (benches/fixture.sp).
+   * - The calibration could start before the bias and both common-mode
+       loops settle.
+     - The startup bench measures the settling time, and rst_n is
+       released after it.
+     - startup bench (settle_us), calibration bench.
+   * - The SAR load reconnects holding the previous sample, so the real
+       hold step can exceed 1 V.
+     - The settling bench starts from the reset state with the load
+       holding -1 V.
+     - settling bench.

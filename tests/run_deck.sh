@@ -1,0 +1,75 @@
+#!/bin/sh
+# Usage: tests/run_deck.sh CORNER TEMP VDD DECK
+set -eu
+
+if [ $# -ne 4 ]; then
+    echo "usage: $0 CORNER TEMP VDD DECK" >&2
+    exit 2
+fi
+corner=$1
+temp=$2
+vdd=$3
+deck=$4
+root=$(cd "$(dirname "$0")/.." && pwd)
+pdk=${PDK_ROOT:?PDK_ROOT is not set}/sky130A
+stdcells=$pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+if [ ! -s "$deck" ]; then
+    echo "FAIL: no deck $deck" >&2
+    exit 1
+fi
+
+name=$(basename "$deck" .sp)
+run=$root/build/tests/${name}_${corner}_${temp}_${vdd}
+rm -rf "$run"
+mkdir -p "$run"
+
+# PROJECT CELLS
+# A cell is included when the deck names it, and its netlist must then exist.
+: > "$run/cells.spice"
+for schematic in "$root"/xschem/*.sch; do
+    cell=$(basename "$schematic" .sch)
+    grep -qw "$cell" "$deck" || continue
+    netlist=$root/build/xschem/$cell.spice
+    if [ ! -s "$netlist" ]; then
+        echo "FAIL: netlist $netlist is missing (make build/xschem/$cell.spice)" >&2
+        exit 1
+    fi
+    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' \
+        "$netlist" >> "$run/cells.spice"
+done
+
+# DECK
+{
+    head -n 1 "$deck"
+    echo ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner"
+    echo ".temp $temp"
+    echo ".param vdd=$vdd"
+    if grep -q 'sky130_fd_sc_hd__' "$deck" "$run/cells.spice"; then
+        echo ".include $stdcells"
+    fi
+    echo ".include $run/cells.spice"
+    tail -n +2 "$deck"
+} > "$run/deck.sp"
+
+# RUN
+status=0
+(cd "$run" && ngspice -b deck.sp) > "$run/log" 2>&1 || status=$?
+grep -E '^ *[A-Za-z_0-9]+ *= |PASS|FAIL' "$run/log" | grep -v '^ *vdd *=' || true
+
+if [ "$status" -ne 0 ]; then
+    echo "FAIL: ngspice exited with $status, see $run/log" >&2
+    exit 1
+fi
+if grep -qiE '^ *error|fatal|could not find|no such vector|failed!|aborted' "$run/log"; then
+    grep -iE '^ *error|fatal|could not find|no such vector|failed!|aborted' "$run/log" | head -n 5 >&2
+    echo "FAIL: ngspice reported an error, see $run/log" >&2
+    exit 1
+fi
+if grep -q 'FAIL' "$run/log"; then
+    exit 1
+fi
+if ! grep -q 'PASS' "$run/log"; then
+    echo "FAIL: no PASS line in $run/log" >&2
+    exit 1
+fi
