@@ -20,7 +20,7 @@ rtl: build/sg_cal.vvp
 
 build/sg_cal.vvp: rtl/sg_cal.sv rtl/sg_cal_cosim.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ rtl/sg_cal.sv rtl/sg_cal_cosim.sv
+	iverilog -g2012 -Wall -s sg_cal_cosim -o $@ rtl/sg_cal.sv rtl/sg_cal_cosim.sv
 
 # TESTS
 test: all

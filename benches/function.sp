@@ -42,19 +42,19 @@ xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
 xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
 
 .control
-save inp inn heldp heldn vdd i(vsupply)
+save inp inn outp outn vdd i(vsupply)
 tran 1n 5.64u
 let input_diff = v(inp) - v(inn)
-let held_diff = v(heldp) - v(heldn)
+let output_diff = v(outp) - v(outn)
 let worst = 0
 let k = 0
 while k < 8
   let tin = 3.999u + k * 200n + 99n
-  let tout = 3.999u + k * 200n + 210n
+  let tout = 3.999u + k * 200n + 199n
   meas tran vin find input_diff at=$&tin
-  meas tran vout find held_diff at=$&tout
+  meas tran vout find output_diff at=$&tout
   let error = abs(vout - 2 * vin) / 2 * 100
-  echo "sample $&k: input $&vin V, held output $&vout V, error $&error % FS"
+  echo "sample $&k: input $&vin V, output $&vout V, error $&error % FS"
   if error > worst
     let worst = error
   end

@@ -126,9 +126,16 @@ meas ac ugf_first when gain_db=0 fall=1
 meas ac ugf when gain_db=0 fall=last
 meas ac phase_first find phase_deg at=ugf_first
 meas ac phase_last find phase_deg at=ugf
+* A loop with no -180 degree crossing in the band keeps these defaults.
+let f180 = 0
+let gain180 = -99
 meas ac f180 when phase_deg=-180 cross=1
 meas ac gain180 find gain_db at=f180
-let pm_deg = 180 + min(phase_first, phase_last)
+
+* A phase above 0 at crossover is a lead past -360 degrees, as a loop with positive feedback gives.
+let phase_worst = min(phase_first, phase_last)
+let phase_worst = phase_worst - 360*(phase_worst gt 0)
+let pm_deg = 180 + phase_worst
 let gm_db = -gain180
 let ugf_mhz = ugf/1e6
 echo "pm_deg = $&pm_deg"

@@ -32,7 +32,7 @@ xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
 
 def settle_deck(files):
     """Clocked transient at common-mode input, ending 60 ns into a hold phase."""
-        return f"""noise: settle the common-mode loops
+    return f"""noise: settle the common-mode loops
 {files}
 vsupply vdd_source 0 pwl(0 0 1u {{vdd}})
 rsupply vdd_source vdd 0.5

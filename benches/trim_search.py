@@ -34,8 +34,8 @@ class Plan:
         self.end = self.after[-1] + 2
 
     def held_time(self, cycle):
-        """A moment after the SAR load has taken the output of the hold phase that ends at edge(cycle + 1)."""
-        return edge(cycle + 1) + 10e-9
+        """The end of the hold phase of a cycle, just before the next edge."""
+        return edge(cycle + 1) - 1e-9
 
 
 def pwl(points):
@@ -88,7 +88,7 @@ def search_deck(files, plan, vdd):
     measures = []
     for name, cycles in (("before", plan.before), ("after", plan.after)):
         for index, cycle in enumerate(cycles):
-            measures.append(f"meas tran {name}{index} find held_diff at={plan.held_time(cycle):.4e}")
+            measures.append(f"meas tran {name}{index} find output_diff at={plan.held_time(cycle):.4e}")
     return f"""trim search on the stage
 {files}
 vsupply vdd_source 0 pwl(0 0 1u {{vdd}})
@@ -111,12 +111,12 @@ xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
 xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
 xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
 .control
-save heldp heldn cmp
+save outp outn cmp
 {stops}
 {trim_bits}
 tran 1n {edge(plan.end):.4e}
 {decisions}
-let held_diff = v(heldp) - v(heldn)
+let output_diff = v(outp) - v(outn)
 {chr(10).join(measures)}
 let precal = (before0 + before1) / 4 * 1000
 let postcal = (after0 + after1) / 4 * 1000

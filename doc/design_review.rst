@@ -118,8 +118,55 @@ Minor findings
      - The startup bench measures the settling time, and rst_n is
        released after it.
      - startup bench (settle_us), calibration bench.
+   * - The planned gates of nfet_01v8_lvt with pfet_01v8 still leave a
+       dead band near 1 V at ss, -40 C, 1.62 V (41 kOhm for W = 10 um a
+       device), and closing it with pfet_01v8 would take 140 um to 280 um.
+     - The gates pair nfet_01v8_lvt with pfet_01v8_lvt (L = 0.35 um), a
+       change from the plan.
+     - tests/tgate_ron.sp at ss_cold and tt.
    * - The SAR load reconnects holding the previous sample, so the real
        hold step can exceed 1 V.
      - The settling bench starts from the reset state with the load
        holding -1 V.
      - settling bench.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with nothing
+simulated, gave three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - No row checks the code that the calibration logic reaches on the
+       transistors. A logic that keeps the trial bit when the comparator
+       says the code is too high, or a reversed trim vector in the d_cosim
+       wrapper, still reaches done in time and passes every row, while
+       every die trims itself to one end of the range.
+     - serious
+     - The calibration bench runs the bit-for-bit trim search on the same
+       mismatch sample and prints the distance between the two codes.
+     - Own row calibration_code (two seeds at tt, at most one code apart).
+   * - Settling, noise and offset would never be judged with the drawn
+       core, so a coupling in the layout from the reset clock to one OTA
+       input (1 fF gives 1.5 mV at the stage input) would pass.
+     - serious
+     - Once ota_core is drawn, the stage benches instantiate its extracted
+       netlist (its layout key in the configuration), so rows 1 to 5 are
+       extracted figures.
+     - Open: the core is not drawn yet (signoff/pending).
+   * - The SAR had no signal telling it when to sample, and which clk
+       level is the hold phase was not stated.
+     - serious
+     - The stage has the ports sar_trk and sar_trkb, a buffered copy of
+       the hold phase that falls before p2 does. The rising clk edge
+       starts the sample phase. Every bench drives its SAR load from
+       these ports.
+     - tests/clkgen_phases.sp (sar falls ahead of p2); function,
+       settling and trim_search benches.

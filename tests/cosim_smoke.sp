@@ -1,9 +1,5 @@
 sg_cal through d_cosim with kit buffers, smoke run
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-.param vdd=1.8
 .param period=200n
 
 * SUPPLY

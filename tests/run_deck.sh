@@ -24,6 +24,9 @@ run=$root/build/tests/${name}_${corner}_${temp}_${vdd}
 rm -rf "$run"
 mkdir -p "$run"
 
+# The d_cosim model is named relative to the project, as build/sg_cal.vvp.
+ln -s "$root/build" "$run/build"
+
 # PROJECT CELLS
 # A cell is included when the deck names it, and its netlist must then exist.
 : > "$run/cells.spice"
