@@ -6,10 +6,6 @@ import sys
 
 import stagesim
 
-# Nodes of the OTA's switched-capacitor common-mode loop that have no DC path.
-# The .noise run holds them at the value that a clocked transient settles to.
-FLOATING = ["vctl"]
-
 LOGIC_PINS = """
 xcal 0 cal vdd_logic 0 logic_pin
 xrst 0 ota_rst vdd_logic 0 logic_pin
@@ -30,41 +26,34 @@ xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
 """
 
 
-def settle_deck(files):
-    """Clocked transient at common-mode input, ending 60 ns into a hold phase."""
-    return f"""noise: settle the common-mode loops
-{files}
-vsupply vdd_source 0 pwl(0 0 1u {{vdd}})
-rsupply vdd_source vdd 0.5
-xsupplies vdd_logic vcm iref bench_supplies
-vclock clk_source 0 pulse(0 {{vdd}} 1u 0.2n 0.2n 99.8n 200n)
-rclock clk_source clk 50
-vinp inp_source 0 pwl(0 0 1u 0.9)
-vinn inn_source 0 pwl(0 0 1u 0.9)
-rinp inp_source inp 100
-rinn inn_source inn 100
-{LOGIC_PINS}
-{STAGE}
-.control
-tran 0.5n 4.16u
-let last = length(time) - 1
-{chr(10).join(f"let held{index} = v(xdut.xota.{node})[last]" for index, node in enumerate(FLOATING))}
-{chr(10).join(f'echo "held{index} = $&held{index}"' for index in range(len(FLOATING)))}
-.endc
-.end
-"""
+def common_mode_fixture(ota, outp, outn):
+    """In steady state the switched capacitors leave vctl below the output common mode by
+    vcm minus vref2. This noiseless fixture sets that level at DC, where the sampled loop
+    has no path of its own, and is open at the frequencies of interest."""
+    return f"""rsense_p {outp} average 1e9 noisy=0
+rsense_n {outn} average 1e9 noisy=0
+vshift average shifted dc 0.25
+rshift shifted {ota}.vctl 1e8 noisy=0"""
 
 
-def held_sources(prefix, held):
-    return "\n".join(f"vheld{index} {prefix}{node} 0 dc {value}" for index, (node, value) in enumerate(zip(FLOATING, held)))
+SHIFT = """op
+let shift = v(vcm) - v({ota}.vref2)
+alter vshift dc = shift
+op"""
 
 
-def parasitic_deck(files, wire, held):
+def parasitic_deck(files, wire):
     """Capacitance of one cap_mim_m3_1 unit and of the OTA's inverting input at this corner."""
     return f"""noise: capacitances at the corner
 {files}
 vsupply vdd 0 {{vdd}}
-xsupplies vdd_logic vcm iref bench_supplies
+vlogic vdd_logic 0 {{vdd}}
+vreference vcm_source 0 0.9
+rreference vcm_source vcm 1k
+creference vcm 0 100p
+ireference iref 0 10u
+rireference iref 0 10Meg
+cireference iref 0 1p
 xbias vdd 0 iref vbn vbnc vbp vbpc bias
 xota vdd 0 vcm sum outp outn vcm vbn vbnc vbp vbpc cm1 cm1b cm2 cm2b rst rstb
 + 0 0 0 0 0 vdd ota_core
@@ -76,13 +65,13 @@ vrst rst 0 {{vdd}}
 vrstb rstb 0 0
 xtop sum vcm 0 vcm sw_vcm
 rbias sum vcm 1e12 noisy=0
-{held_sources("xota.", held)}
+{common_mode_fixture("xota", "outp", "outn")}
 cwire sum 0 {wire}
 isum 0 sum dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 vunit unit 0 dc 0 ac 1
 .control
-op
+{SHIFT.format(ota="xota")}
 ac lin 1 1meg 1meg
 let parasitic = 1 / (2 * pi * 1e6 * abs(v(sum)))
 let unit = abs(i(vunit)) / (2 * pi * 1e6)
@@ -92,28 +81,35 @@ print parasitic unit
 """
 
 
-def noise_deck(files, held):
+def noise_deck(files):
     """Hold phase held static with the clock low; the summing nodes get their DC level
-    from 1 Tohm noiseless fixtures across the feedback capacitors, which the loop's
+    from 1 Gohm noiseless fixtures across the feedback capacitors, which the loop's
     impedance at 1 kHz and above makes negligible."""
-    forced = held_sources("xdut.xota.", held)
     return f"""noise: hold-phase output noise
 {files}
 vsupply vdd 0 {{vdd}}
-xsupplies vdd_logic vcm iref bench_supplies
+vlogic vdd_logic 0 {{vdd}}
+vreference vcm_source 0 0.9
+rreference vcm_source vcm 1k
+creference vcm 0 100p
+ireference iref 0 10u
+rireference iref 0 10Meg
+cireference iref 0 1p
 vclock clk 0 0
 vinp inp 0 dc 0.9 ac 1
 vinn inn 0 0.9
 {LOGIC_PINS}
 {STAGE}
-{forced}
-rdc_p outp xdut.sa 1e12 noisy=0
-rdc_n outn xdut.sb 1e12 noisy=0
+{common_mode_fixture("xdut.xota", "outp", "outn")}
+rdc_p outp xdut.sa 1e9 noisy=0
+rdc_n outn xdut.sb 1e9 noisy=0
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sa)=0.9 v(xdut.sb)=0.9
 .control
-op
-print v(outp) v(outn) v(xdut.sa)
+{SHIFT.format(ota="xdut.xota")}
+let output_offset = v(outp) - v(outn)
+let summing_level = (v(xdut.sa) + v(xdut.sb)) / 2
+print output_offset summing_level
 noise v(outp,outn) vinp dec 20 1k 10g
-setplot noise2
 let onoise = onoise_total
 print onoise
 .endc
@@ -126,15 +122,15 @@ def main():
     files = stagesim.stage_files(env)
     folder = env["SIGNOFF_DIR"]
 
-    settled = stagesim.run(settle_deck(files), "settle", folder, [f"held{index}" for index in range(len(FLOATING))])
-    held = [settled[f"held{index}"] for index in range(len(FLOATING))]
-
-    sizes = stagesim.run(parasitic_deck(files, stagesim.wire_estimate("cwire_sa"), held), "capacitance", folder, ["parasitic", "unit"])
+    sizes = stagesim.run(parasitic_deck(files, stagesim.wire_estimate("cwire_sa")), "capacitance", folder, ["parasitic", "unit"])
     unit_area = 10 * 10
     sampling = sum(w * l for w, l in stagesim.mim_units("xcs_p")) / unit_area * sizes["unit"]
     feedback = sum(w * l for w, l in stagesim.mim_units("xcf_p")) / unit_area * sizes["unit"]
 
-    hold = stagesim.run(noise_deck(files, held), "hold", folder, ["onoise"])
+    hold = stagesim.run(noise_deck(files), "hold", folder, ["onoise", "output_offset", "summing_level"])
+    # The hold network has no DC path of its own, so the operating point is checked before its noise is used.
+    if abs(hold["output_offset"]) > 0.05 or abs(hold["summing_level"] - 0.9) > 0.2:
+        raise stagesim.SimulationError(f"hold operating point is off: output {hold['output_offset']:.3f} V, summing nodes {hold['summing_level']:.3f} V")
 
     sampled_v2 = stagesim.sampled_noise_v2(float(env["SIGNOFF_TEMP"]), sampling, feedback, sizes["parasitic"])
     print(f"sampling_pf = {sampling * 1e12:.4f}")

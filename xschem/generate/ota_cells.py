@@ -75,7 +75,7 @@ P = dict(
   wpr=7.4, lpr=1, wnb=9, lnb=2, wnc=0.68, lnc=2, wpc=2.7, lpc=2,
   # ota
   win=20, lin=1, wtail=90, wps=79, lps=1, wpc_=20, lpc_=0.5, wnc_=36, lnc_=0.35,
-  wsc=13, wcmd=2.8, lsc=1, wd=38, ld=0.5, wl=86, ll=0.5,
+  wsc=26, wcmd=5.6, lsc=3, wd=38, ld=0.5, wl=86, ll=0.5,
   cc=24.35, wct=7.4, wcp=10, wr1n=1.45, wr1p=3.7, wr2p=1.4, wr2n=4.5,
   cm=9.85, cs=6.9, wu=0.5, lu=6.9,
 )

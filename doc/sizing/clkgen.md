@@ -1,6 +1,8 @@
 # Phase generator sizing
 
-clkgen is built from sky130_fd_sc_hd cells only and is simulated at transistor level from the PDK's standard-cell SPICE. A NOR latch makes the two raw phases from the bench clock (sample while clk is high, hold while it is low). Each half of the latch is released by the other phase's driven output, cm1 or cm2, delayed by a chain of eleven clkdlybuf4s50_1 cells. Because the feedback is taken after the output drivers, the non-overlap holds at the loads and not only inside the logic.
+clkgen is built from sky130_fd_sc_hd cells, simulated at transistor level from the PDK's standard-cell SPICE, with four cap_mim_m3_1 capacitors as delay elements. A NOR latch makes the two raw phases from the bench clock (sample while clk is high, hold while it is low). Each half of the latch is released by the other phase's driven complement, cm1b or cm2b, through an inv_1 that discharges a MIM capacitor at the latch input. Because the feedback is taken after the output drivers, the non-overlap holds at the loads and not only inside the logic.
+
+The schematic is typed out by xschem/generate/clkgen.py, which holds the capacitor sizes and the driver table. Run it from the repository root and rebuild the netlist with `make build/xschem/clkgen.spice`.
 
 | Port | Dir | Function |
 |---|---|---|
@@ -17,43 +19,73 @@ clkgen is built from sky130_fd_sc_hd cells only and is simulated at transistor l
 
 ## Timing
 
-- The raw sample phase drives p1e directly. p1, cm1 and rst take a late copy, the OR of the sample phase with itself delayed by three clkdlybuf4s50_1 cells, so p1e falls about 1 ns before p1.
-- In the same way p2 and cm2 take a late copy of the hold phase (two cells), and sar takes the raw hold phase, so sar falls before p2.
-- Each phase has its own inverting gate (NAND2 with cal_n for p1, p2 and sar, NOR2 for p1e, MUX2I for rst). Its output drives the true line through an inv_8 and the complement through an inv_4 and an inv_8, so the complement lags by one inv_4 delay.
-- cal reaches p1e through a transparent-high latch (dlxtp_1) that is open only in the sample phase. A cal edge that arrives shortly after a rising clk edge therefore can never raise p1e while p2 is still high, and p1e does not dip at the end of calibration.
+- The non-overlap is the discharge time of the guard capacitor (20 um square, about 0.8 pF) through the inv_1 until the latch's NOR input falls below its threshold, plus a few gate delays. Only this falling edge of the feedback matters, and it uses the NMOS of the inv_1, whose delay spreads less over the corners than the PMOS.
+- The raw sample phase drives p1e. p1, cm1 and rst take a late copy, the OR of the sample phase with itself delayed by an inv_1 charging a 7 um MIM capacitor and a second inv_1, so p1e falls about 1 ns before p1.
+- In the same way p2 and cm2 take a late copy of the hold phase (5 um capacitor), and sar takes the raw hold phase, so sar falls before p2.
+- Each phase has its own inverting gate (O21AI with cal_n for p1 and p2, NAND2 for sar, NOR2 for p1e and for the CMFB phases, A21OI for rst). Its output drives the true line through one inverter and the complement through a pre-driver and a second inverter.
+- rst is made from the p1 pre-driver output and ota_rst, so it follows p1 by one gate when cal is low.
+- p1e holds itself high through an O21A while cal or clk is high. A cal edge that arrives shortly after a rising clk edge therefore can never raise p1e while p2 is still high, and p1e does not dip when cal falls before the sample phase starts. p1e falls only when the sample phase ends with cal low.
 - cal gates p1, p2 and sar directly. The logic changes cal shortly after a rising clk edge, within the non-overlap time and before the sample phase reaches p1.
 
 ## Sizing
 
-We measured clkdlybuf4s50_1 first (falling edge, 5 fF load): 0.35 ns at tt, 0.56 ns at ss, -40 C, 1.62 V and 0.29 ns at ff, 125 C, 1.98 V. The non-overlap is the chain delay plus about four gate delays, so eleven cells give about 3.5 ns at tt and keep 2 ns at ff with margin. Seven cells gave 2.4 ns at tt, which left too little for the fast corner. dlygate4sd3_1 would give a longer delay per cell, but its pfet_01v8_hvt has no valid model at ss, -40 C (see the failure notes).
+We measured an inv_1 driving a 10 um MIM capacitor (about 0.2 pF) into a second inv_1 first. The NMOS edge took 0.84 ns at tt, 1.28 ns at ss, -40 C, 1.62 V, 1.24 ns at ss, 125 C, 1.62 V and 0.69 ns at ff, 125 C, 1.98 V. The PMOS edge took 1.43, 2.81, 1.96 and 1.30 ns. The delay scales with the capacitor area, so the guard capacitor was set for about 3 ns of non-overlap at ff and the lag capacitors for the p1e and sar leads. The MIM capacitance moves by about 11% between its low and high corners, and the checks below still pass with the capacitors 11% smaller at ff and 11.5% larger at ss. A clkdlybuf4s50_1 gives only 0.25 to 0.6 ns for its 8 transistors, and dlygate4sd3_1 cannot be simulated at ss, -40 C (see the failure notes).
 
-The loads in the testbench are the switch cells themselves: four tgate_in on p1 and p1b, four sw_vcm on p1e, two sw_vcm and two tgate_fb on p2 and p2b, two tgate_fb on sar and sarb, four small transmission gates on rst and rstb and eight small ones on each CMFB phase. The heaviest line is p1e at about 0.2 pF of gate, which an inv_8 drives with a 0.26 ns rising edge at tt. Every output also carries a 20 fF wire estimate.
+The loads in the testbench are the switch cells themselves: four tgate_in on p1 and p1b, four sw_vcm on p1e, two sw_vcm and two tgate_fb on p2 and p2b, two tgate_fb on sar and sarb, four small transmission gates on rst and rstb and eight small ones on each CMFB phase. Every output also carries a 20 fF wire estimate. The drivers were sized for edges below 400 ps at ss, -40 C, and the complement pre-drivers for a skew near 100 ps at that corner.
+
+| Phase | True driver | Complement pre-driver | Complement driver |
+|---|---|---|---|
+| p1e | inv_8 | inv_2 | inv_2 |
+| p1 | inv_4 | inv_4 | inv_6 |
+| p2 | inv_6 | inv_2 | inv_6 |
+| sar | inv_4 | inv_4 | inv_6 |
+| rst | inv_2 | inv_2 | inv_4 |
+| cm1, cm2 | inv_2 | inv_2 | inv_4 |
+
+p1eb has no load other than its wire, but it needs the inv_2 pair to stay within 100 ps of p1e.
+
+clkgen now has 39 cells (226 transistors) against 63 cells (604 transistors) before, when the non-overlap and lag delays were chains of clkdlybuf4s50_1.
+
+## Simulation cost
+
+The cost was measured on plain ngspice with `/usr/bin/time`: clkgen with the loads of the phase test, cal and ota_rst low, `.option reltol=1e-4`, `tran 1n 5.64u` at tt, as in the function bench. About 7 s of the time is the reading of the SKY130 library. Other simulations shared the machine, so repeated runs differ by up to 10%.
+
+With a 0.2 ns step limit the quiet part of each cycle costs as many time points as the edges, so the figure depends mostly on the transistor count and falls less than with the 1 ns step.
+
+| Design | CPU, tran 1n 5.64u | CPU, tran 0.2n 5.64u |
+|---|---|---|
+| Clock chains of clkdlybuf4s50_1, 63 cells | 370 s | 494 s |
+| MIM delays, 39 cells | 45 to 48 s | 85 s |
 
 ## Results
 
-The figures come from `tests/run_deck.sh CORNER TEMP VDD tests/clkgen_phases.sp` with a 100 ps time step. Non-overlap is taken between the 10% crossings of the true phases and between the 90% crossings of the complements, and the smaller value is given. The same deck at tt with a 25 ps step gave 3.76 ns and 3.69 ns, so the 100 ps figures are about 0.15 ns low.
+The figures come from `tests/run_deck.sh CORNER TEMP VDD tests/clkgen_phases.sp` with a 100 ps time step. Non-overlap is taken between the 10% crossings of the true phases and between the 90% crossings of the complements, and the smaller value is given.
 
-| Quantity | tt, 27 C, 1.8 V | ss, -40 C, 1.62 V | ff, 125 C, 1.98 V | Check |
-|---|---|---|---|---|
-| Non-overlap, p1 and p1e off to p2 on | 3.62 ns | 6.07 ns | 3.39 ns | 2 ns or more |
-| Non-overlap, p2 off to p1 and p1e on | 3.59 ns | 5.96 ns | 3.32 ns | 2 ns or more |
-| Non-overlap, p2 off to p1e on as cal rises | 3.62 ns | 6.27 ns | 3.31 ns | 2 ns or more |
-| p1e falling edge ahead of p1 | 1.00 ns | 1.55 ns | 0.82 ns | 0.5 to 2.5 ns |
-| sar falling edge ahead of p2 | 0.86 ns | 1.46 ns | 0.71 ns | 0 or more |
-| Largest complement skew at 50% | 88 ps | 136 ps | 85 ps | 150 ps or less |
-| Slowest 10 to 90% edge (p1e rising) | 257 ps | 360 ps | 259 ps | 500 ps or less |
-| Supply current at 5 MHz, with loads | 14.8 uA | 12.4 uA | 19.2 uA | |
+| Quantity | tt, 27 C, 1.8 V | ss, -40 C, 1.62 V | ss, 125 C, 1.62 V | ff, 125 C, 1.98 V | Check |
+|---|---|---|---|---|---|
+| Non-overlap, p1 and p1e off to p2 on | 3.76 ns | 5.75 ns | 5.66 ns | 3.00 ns | 2 ns or more |
+| Non-overlap, p2 off to p1 and p1e on | 3.75 ns | 5.79 ns | 5.64 ns | 3.01 ns | 2 ns or more |
+| Non-overlap, p2 off to p1e on as cal rises | 3.75 ns | 6.17 ns | 5.76 ns | 3.02 ns | 2 ns or more |
+| p1e falling edge ahead of p1 | 0.99 ns | 1.99 ns | 1.40 ns | 0.84 ns | 0.5 to 2.5 ns |
+| sar falling edge ahead of p2 | 0.75 ns | 1.45 ns | 1.05 ns | 0.59 ns | 0 or more |
+| Largest complement skew at 50% | 54 ps | 110 ps | 99 ps | 79 ps | 150 ps or less |
+| Slowest 10 to 90% edge (p2 rising) | 294 ps | 394 ps | 370 ps | 281 ps | 500 ps or less |
+| Supply current at 5 MHz, with loads | 24.9 uA | 21.9 uA | 22.6 uA | 29.6 uA | |
 
-The cal segment of the same deck checks that p1, p2 and sar stay below 10% of vdd and p1e above 90% while cal is high, that rst is high in a hold phase with ota_rst high and low in a sample phase with ota_rst low, that cm1 and cm2 keep switching, and that p1e stays high through the end of calibration. It passes at all three corners.
+The supply current is higher than with the delay chains because the guard and lag capacitors are charged every cycle (about 14 uA at tt for the two guard capacitors) and the inverters behind the slow ramps conduct for a while. It is still small against the stage's 0.7 mA.
+
+The cal segment of the same deck checks that p1, p2 and sar stay below 10% of vdd and p1e above 90% while cal is high, that rst is high in a hold phase with ota_rst high and low in a sample phase with ota_rst low, that cm1 and cm2 keep switching, and that p1e stays high through the end of calibration. It passes at all four corners.
+
+We also ran the deck once at ff, -40 C, 1.98 V with the MIM capacitors 11% smaller, which gives the smallest non-overlap (2.33 ns), and at ss, -40 C, 1.62 V with them 11.5% larger, which gives the largest p1e lead (2.17 ns). Both pass.
 
 Edges at tt (10 to 90%, ps):
 
 | Line | Rise | Fall | Complement rise | Complement fall |
 |---|---|---|---|---|
-| p1 | 148 | 129 | 138 | 108 |
-| p1e | 257 | 174 | 112 | 85 |
-| p2 | 219 | 146 | 141 | 115 |
-| sar | 190 | 87 | 117 | 127 |
-| rst | 114 | 128 | 103 | 75 |
-| cm1 | 111 | 106 | 147 | 82 |
-| cm2 | 143 | 105 | 146 | 86 |
+| p1 | 262 | 200 | 176 | 146 |
+| p1e | 283 | 162 | 185 | 160 |
+| p2 | 294 | 206 | 158 | 116 |
+| sar | 236 | 140 | 148 | 129 |
+| rst | 227 | 137 | 149 | 81 |
+| cm1 | 258 | 190 | 163 | 156 |
+| cm2 | 249 | 183 | 195 | 142 |
