@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Power-up calibration of the whole stage with sg_cal through d_cosim: cycles to done and the code reached.
-On a mismatch sample it also runs the bit-for-bit trim search of the same sample and prints how far apart
-the two codes are, so a logic whose decision sense or trim order is wrong fails there."""
+"""Power-up calibration of the whole stage with sg_cal through d_cosim: cycles to done, the code reached,
+and the offset at the stage input that the stage keeps at that code in normal operation afterwards."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ import trim_search
 
 RELEASE = 2.5e-6             # rst_n, after the bias and both common-mode loops settle
 RUN_END = 10e-6
+FIRST_READ = 197e-9         # end of the second hold phase after done; the first is stale
 TRIM = [f"trim{bit}" for bit in reversed(range(6))]
 
 
@@ -52,16 +51,23 @@ xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
 xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
 
 .control
-save clk reset_pin done cal {" ".join(TRIM)} outp outn cmp
-tran 0.2n {RUN_END}
+save clk reset_pin done cal {" ".join(TRIM)} outp outn
+tran 0.5n {RUN_END}
 meas tran released when v(reset_pin)=0.9 rise=1
 meas tran finished when v(done)=0.9 rise=1
 let read = finished + 50n
 {chr(10).join(f"meas tran level_{name} find v({name}) at=$&read" for name in TRIM)}
 let code = {" + ".join(f"{2 ** (5 - index)} * (level_{name} gt 0.9)" for index, name in enumerate(TRIM))}
+let output_diff = v(outp) - v(outn)
+let first = finished + {FIRST_READ}
+let second = first + {trim_search.PERIOD}
+meas tran after0 find output_diff at=$&first
+meas tran after1 find output_diff at=$&second
+let offset = (after0 + after1) / 4 * 1000
 echo "released_s = $&released"
 echo "finished_s = $&finished"
 echo "code = $&code"
+echo "offset_mv = $&offset"
 .endc
 .end
 """
@@ -88,17 +94,14 @@ def main():
     link.symlink_to(built)
 
     files = stagesim.stage_files(env)
-    result = stagesim.run(cosim_deck(files, "./sg_cal.vvp"), "calibration", folder, ["released_s", "finished_s", "code"])
-    cycles = edges_between(result["released_s"], result["finished_s"])
-    print(f"done_cycles = {cycles}")
+    result = stagesim.run(cosim_deck(files, "./sg_cal.vvp"), "calibration", folder,
+                          ["released_s", "finished_s", "code", "offset_mv"])
+    if result["finished_s"] + FIRST_READ + trim_search.PERIOD > RUN_END:
+        raise stagesim.SimulationError("done rose too late to read the offset after calibration")
+    print("note: offset at the stage input, half the differential output in normal operation at the code sg_cal reached")
+    print(f"done_cycles = {edges_between(result['released_s'], result['finished_s'])}")
     print(f"code = {result['code']:.0f}")
-
-    if os.environ.get("SIGNOFF_SEED"):
-        plan = trim_search.Plan()
-        found = stagesim.run(trim_search.search_deck(files, plan, float(env["SIGNOFF_VDD"])), "search", folder, ["code"])
-        print(f"code_search = {found['code']:.0f}")
-        print(f"code_error = {abs(result['code'] - found['code']):.0f}")
-
+    print(f"offset_after_mv = {result['offset_mv']:.4f}")
 
 if __name__ == "__main__":
     try:

@@ -7,6 +7,7 @@ from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import calibration  # noqa: E402
 import stagesim  # noqa: E402
 import trim_search  # noqa: E402
 
@@ -89,6 +90,17 @@ class Search(unittest.TestCase):
     def test_logic_source_steps(self):
         self.assertEqual(trim_search.pwl([(1e-6, 1), (2e-6, 0)]),
                          "0 0 1.0000e-06 {0*vdd} 1.0001e-06 {1*vdd} 2.0000e-06 {1*vdd} 2.0001e-06 {0*vdd}")
+
+
+class Cycles(unittest.TestCase):
+    def test_counts_edges_after_release(self):
+        # Edges at 1.0 us + k * 200 ns; release at 2.5 us, done just after the 33rd edge (9.0 us).
+        self.assertEqual(calibration.edges_between(2.50005e-6, 9.0015e-6), 33)
+        self.assertEqual(calibration.edges_between(2.50005e-6, 8.8015e-6), 32)
+
+    def test_done_before_release_fails(self):
+        with self.assertRaises(ValueError):
+            calibration.edges_between(9.0e-6, 2.5e-6)
 
 
 if __name__ == "__main__":

@@ -54,6 +54,13 @@ class Sch:
         self.items.append(self.lab(x, y - 30, c0, 1))
         self.items.append(self.lab(x, y + 30, c1, 1))
 
+    def res(self, name, p, m, b, W, L):
+        x, y = self.place()
+        self.items.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={W} L={L} model=res_high_po spiceprefix=X mult=1}}")
+        self.items.append(self.lab(x, y - 30, p, 1))
+        self.items.append(self.lab(x, y + 30, m, 1))
+        self.items.append(self.lab(x - 20, y, b))
+
     def wire(self, name, p, m, value):
         x, y = self.place()
         self.items.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} footprint=1206 device=\"wire estimate\"}}")
@@ -72,12 +79,12 @@ class Sch:
 
 P = dict(
   # bias
-  wpr=7.4, lpr=1, wnb=9, lnb=2, wnc=0.68, lnc=2, wpc=2.7, lpc=2,
+  wpr=7.4, lpr=1, wpb=2.47, wnb=9, lnb=2, wnc=0.42, lnc=2, wpc=1.2, lpc=2,
   # ota
-  win=20, lin=1, wtail=90, wps=79, lps=1, wpc_=20, lpc_=0.5, wnc_=36, lnc_=0.35,
-  wsc=26, wcmd=5.6, lsc=3, wd=38, ld=0.5, wl=86, ll=0.5,
-  cc=24.35, wct=7.4, wcp=10, wr1n=1.45, wr1p=3.7, wr2p=1.4, wr2n=4.5,
-  cm=9.85, cs=6.9, wu=0.5, lu=6.9,
+  win=20, lin=1, wtail=90, wps=26.3, lps=1, wpc_=20, lpc_=0.5, wnc_=64, lnc_=0.2,
+  wsc=26, wcmd=5.45, lsc=3, lrs=12.37, lrd=63.4, wd=38, ld=0.5, wl=86, ll=0.5,
+  cc=31.5, wct=2.47, wcp=10, wr1n=1.45, wr1p=1.23, wr2p=1.4, wr2n=4.5,
+  cm=9.85, cs=6.9, wu=0.5, lu=6.9, cx=24, co=24,
 )
 
 # BIAS
@@ -89,8 +96,8 @@ s.mos('n','M_nb','vbn','vbn','vss','vss',P['wnb'],P['lnb'])
 s.mos('n','M_nnc','vbnc','vbnc','vss','vss',P['wnc'],P['lnc'])
 s.mos('n','M_np','vbp','vbn','vss','vss',P['wnb'],P['lnb'])
 s.mos('n','M_npc','vbpc','vbn','vss','vss',P['wnb'],P['lnb'])
-s.mos('p','M_pb','vbp','vbp','vdd','vdd',P['wpr'],P['lpr'])
-s.mos('p','M_pbc','vbpc','vbpc','vdd','vdd',P['wpc'],P['lpc'])
+s.mos('p','M_pb','vbp','vbp','vdd','vdd',P['wpb'],P['lpr'])
+s.mos('pl','M_pbc','vbpc','vbpc','vdd','vdd',P['wpc'],P['lpc'])
 s.write(OUT / 'bias.sch')
 
 # OTA CORE
@@ -104,9 +111,10 @@ s.mos('nl','M_inp','fa','inp','tail','vss',P['win'],P['lin'],nf=4)
 s.mos('nl','M_inn','fb','inn','tail','vss',P['win'],P['lin'],nf=4)
 for h, x1 in (('a','x1p'),('b','x1n')):
     s.mos('p',f'M_src{h}',f'f{h}','vbp','vdd','vdd',P['wps'],P['lps'],nf=8)
-    s.mos('p',f'M_pcas{h}',x1,'vbpc',f'f{h}','vdd',P['wpc_'],P['lpc_'],nf=4)
+    s.mos('pl',f'M_pcas{h}',x1,'vbpc',f'f{h}','vdd',P['wpc_'],P['lpc_'],nf=4)
     s.mos('n',f'M_ncas{h}',x1,'vbnc',f's{h}','vss',P['wnc_'],P['lnc_'],nf=2)
-    s.mos('n',f'M_sinkc{h}',f's{h}','cmn','vss','vss',P['wsc'],P['lsc'],nf=2)
+    s.mos('n',f'M_sinkc{h}',f's{h}','cmn',f'd{h}','vss',P['wsc'],P['lsc'],nf=2)
+    s.res(f'R_sink{h}',f'd{h}','vss','vss',1,P['lrs'])
 s.newrow()
 # second stage and compensation
 for h, x1, o in (('a','x1p','outp'),('b','x1n','outn')):
@@ -121,8 +129,10 @@ s.mos('pl','M_cma','cmd','x1p','ct1','ct1',P['wcp'],1)
 s.mos('pl','M_cmb','cmn','vref1','ct1','ct1',P['wcp'],1)
 s.mos('pl','M_cmc','cmd','x1n','ct2','ct2',P['wcp'],1)
 s.mos('pl','M_cmd','cmn','vref1','ct2','ct2',P['wcp'],1)
-s.mos('n','M_cmdn','cmd','cmd','vss','vss',P['wcmd'],P['lsc'])
-s.mos('n','M_cmnn','cmn','cmn','vss','vss',P['wcmd'],P['lsc'])
+s.mos('n','M_cmdn','cmd','cmd','dd','vss',P['wcmd'],P['lsc'])
+s.mos('n','M_cmnn','cmn','cmn','dn','vss',P['wcmd'],P['lsc'])
+s.res('R_cmd','dd','vss','vss',1,P['lrd'])
+s.res('R_cmn','dn','vss','vss',1,P['lrd'])
 # replicas
 s.mos('p','M_rep1p','vref1','vbp','vdd','vdd',P['wr1p'],1)
 s.mos('n','M_rep1n','vref1','vref1','vss','vss',P['wr1n'],P['ld'])
@@ -159,4 +169,10 @@ for n in ('x1p','x1n','sa','sb','fa','fb'):
     s.wire(f'Cwire_{n}',n,'vss','4f')
 for n in ('outp','outn'):
     s.wire(f'Cwire_{n}',n,'vss','10f')
+s.newrow()
+# second-stage gate load
+s.mim('C_x1a','x1p','vss',P['cx'],P['cx'])
+s.mim('C_x1b','x1n','vss',P['cx'],P['cx'])
+s.mim('C_outa','outp','vss',P['co'],P['co'])
+s.mim('C_outb','outn','vss',P['co'],P['co'])
 s.write(OUT / 'ota_core.sch')
