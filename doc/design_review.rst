@@ -150,9 +150,13 @@ simulated, gave three more cases.
        wrapper, still reaches done in time and passes every row, while
        every die trims itself to one end of the range.
      - serious
-     - The calibration bench runs the bit-for-bit trim search on the same
-       mismatch sample and prints the distance between the two codes.
-     - Own row calibration_code (two seeds at tt, at most one code apart).
+     - After done, the calibration bench runs the stage in normal
+       operation at the code that sg_cal reached and reads the offset at
+       the stage input. A reversed sense or trim order leaves about 18 mV.
+       Comparing against a separate trim-search deck was tried and dropped,
+       because a second deck draws a different die from the same seed.
+     - Own row calibration_result (two seeds at tt, within 0.9 mV, one and
+       a half trim steps, of zero).
    * - Settling, noise and offset would never be judged with the drawn
        core, so a coupling in the layout from the reset clock to one OTA
        input (1 fF gives 1.5 mV at the stage input) would pass.

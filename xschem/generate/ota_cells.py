@@ -82,7 +82,7 @@ P = dict(
   wpr=7.4, lpr=1, wpb=2.47, wnb=9, lnb=2, wnc=0.42, lnc=2, wpc=1.2, lpc=2,
   # ota
   win=20, lin=1, wtail=90, wps=26.3, lps=1, wpc_=20, lpc_=0.5, wnc_=64, lnc_=0.2,
-  wsc=26, wcmd=5.45, lsc=3, lrs=12.37, lrd=63.4, wd=38, ld=0.5, wl=86, ll=0.5,
+  wsc=26, wcmd=5.45, lsc=3, lrs=9, lrd=47.4, wd=38, ld=0.5, wl=86, ll=0.5,
   cc=31.5, wct=2.47, wcp=10, wr1n=1.45, wr1p=1.23, wr2p=1.4, wr2n=4.5,
   cm=9.85, cs=6.9, wu=0.5, lu=6.9, cx=24, co=24,
 )
@@ -129,10 +129,10 @@ s.mos('pl','M_cma','cmd','x1p','ct1','ct1',P['wcp'],1)
 s.mos('pl','M_cmb','cmn','vref1','ct1','ct1',P['wcp'],1)
 s.mos('pl','M_cmc','cmd','x1n','ct2','ct2',P['wcp'],1)
 s.mos('pl','M_cmd','cmn','vref1','ct2','ct2',P['wcp'],1)
-s.mos('n','M_cmdn','cmd','cmd','dd','vss',P['wcmd'],P['lsc'])
-s.mos('n','M_cmnn','cmn','cmn','dn','vss',P['wcmd'],P['lsc'])
-s.res('R_cmd','dd','vss','vss',1,P['lrd'])
-s.res('R_cmn','dn','vss','vss',1,P['lrd'])
+s.mos('n','M_cmdn','cmd','cmd','dcmd','vss',P['wcmd'],P['lsc'])
+s.mos('n','M_cmnn','cmn','cmn','dcmn','vss',P['wcmd'],P['lsc'])
+s.res('R_cmd','dcmd','vss','vss',1,P['lrd'])
+s.res('R_cmn','dcmn','vss','vss',1,P['lrd'])
 # replicas
 s.mos('p','M_rep1p','vref1','vbp','vdd','vdd',P['wr1p'],1)
 s.mos('n','M_rep1n','vref1','vref1','vss','vss',P['wr1n'],P['ld'])
@@ -170,7 +170,7 @@ for n in ('x1p','x1n','sa','sb','fa','fb'):
 for n in ('outp','outn'):
     s.wire(f'Cwire_{n}',n,'vss','10f')
 s.newrow()
-# second-stage gate load
+# x1 and output loads
 s.mim('C_x1a','x1p','vss',P['cx'],P['cx'])
 s.mim('C_x1b','x1n','vss',P['cx'],P['cx'])
 s.mim('C_outa','outp','vss',P['co'],P['co'])

@@ -58,4 +58,19 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 ## CPU time
 
-CPU_TABLE
+One run of each bench at tt, measured with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1` on this machine, against the estimates of the plan. The whole of CI (the tests and `signoff run`) took 76 CPU-minutes and 12.5 minutes on 8 cores, inside the 120 CPU-minutes that the plan allows, so about 60 minutes on 2 cores.
+
+| Bench | Runs in CI | CPU of one run | CPU in CI | Plan's estimate |
+|---|---|---|---|---|
+| openloop | 4 | 165 s | 11.0 min | 20 s a run |
+| loop | 4 (and 4 for the planted fault) | 12 s | 1.6 min | 20 s a run |
+| settling | 4 | 49 s | 3.3 min | 1.5 min a run |
+| noise | 4 | 11 s | 0.7 min | 20 s a run |
+| trim | 4 | 6 s | 0.4 min | 20 s a run |
+| trim_search | 40 | 49 s | 33 min | 1 min a run |
+| calibration | 4, and 2 mismatch samples at tt | 92 s | 9.2 min | 3 min a run |
+| function | 4 | 27 s | 1.8 min | 1.5 min a run |
+| startup | 4 | 25 s | 1.7 min | 1.5 min a run |
+| tests (`make test`) | 1 | | 1.3 min | |
+
+openloop costs most for its size because it settles the common-mode loops with a 5 us transient at reltol = 1e-4 before its DC sweep.
