@@ -30,3 +30,17 @@ xunit5 held vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 .subckt logic_pin in out vdd vss
 xbuffer in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
 .ends logic_pin
+
+* LOGIC PINS IN NORMAL OPERATION
+* cal and ota_rst low, comparator idle, trim at mid-scale (code 32).
+.subckt mid_scale_pins vdd_logic cal ota_rst cmp_clk trim0 trim1 trim2 trim3 trim4 trim5
+xcal 0 cal vdd_logic 0 logic_pin
+xrst 0 ota_rst vdd_logic 0 logic_pin
+xcmpclk 0 cmp_clk vdd_logic 0 logic_pin
+xtrim0 0 trim0 vdd_logic 0 logic_pin
+xtrim1 0 trim1 vdd_logic 0 logic_pin
+xtrim2 0 trim2 vdd_logic 0 logic_pin
+xtrim3 0 trim3 vdd_logic 0 logic_pin
+xtrim4 0 trim4 vdd_logic 0 logic_pin
+xtrim5 vdd_logic trim5 vdd_logic 0 logic_pin
+.ends mid_scale_pins

@@ -25,15 +25,7 @@ rinp inp_source inp 100
 rinn inn_source inn 100
 
 * LOGIC PINS AT MID-SCALE TRIM
-xcal 0 cal vdd_logic 0 logic_pin
-xrst 0 ota_rst vdd_logic 0 logic_pin
-xcmpclk 0 cmp_clk vdd_logic 0 logic_pin
-xtrim0 0 trim0 vdd_logic 0 logic_pin
-xtrim1 0 trim1 vdd_logic 0 logic_pin
-xtrim2 0 trim2 vdd_logic 0 logic_pin
-xtrim3 0 trim3 vdd_logic 0 logic_pin
-xtrim4 0 trim4 vdd_logic 0 logic_pin
-xtrim5 vdd_logic trim5 vdd_logic 0 logic_pin
+xpins vdd_logic cal ota_rst cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 mid_scale_pins
 
 * STAGE AND SAR LOAD
 xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk

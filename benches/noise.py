@@ -6,16 +6,17 @@ import sys
 
 import stagesim
 
+# Static references: the bench's ramped ones would sit at 0 V in an operating point.
+REFERENCES = """vlogic vdd_logic 0 {vdd}
+vreference vcm_source 0 0.9
+rreference vcm_source vcm 1k
+creference vcm 0 100p
+ireference iref 0 10u
+rireference iref 0 10Meg
+cireference iref 0 1p"""
+
 LOGIC_PINS = """
-xcal 0 cal vdd_logic 0 logic_pin
-xrst 0 ota_rst vdd_logic 0 logic_pin
-xcmpclk 0 cmp_clk vdd_logic 0 logic_pin
-xtrim0 0 trim0 vdd_logic 0 logic_pin
-xtrim1 0 trim1 vdd_logic 0 logic_pin
-xtrim2 0 trim2 vdd_logic 0 logic_pin
-xtrim3 0 trim3 vdd_logic 0 logic_pin
-xtrim4 0 trim4 vdd_logic 0 logic_pin
-xtrim5 vdd_logic trim5 vdd_logic 0 logic_pin
+xpins vdd_logic cal ota_rst cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 mid_scale_pins
 """
 
 STAGE = """
@@ -47,13 +48,7 @@ def parasitic_deck(files, wire):
     return f"""noise: capacitances at the corner
 {files}
 vsupply vdd 0 {{vdd}}
-vlogic vdd_logic 0 {{vdd}}
-vreference vcm_source 0 0.9
-rreference vcm_source vcm 1k
-creference vcm 0 100p
-ireference iref 0 10u
-rireference iref 0 10Meg
-cireference iref 0 1p
+{REFERENCES}
 xbias vdd 0 iref vbn vbnc vbp vbpc bias
 xota vdd 0 vcm sum outp outn vcm vbn vbnc vbp vbpc cm1 cm1b cm2 cm2b rst rstb
 + 0 0 0 0 0 vdd ota_core
@@ -88,13 +83,7 @@ def noise_deck(files):
     return f"""noise: hold-phase output noise
 {files}
 vsupply vdd 0 {{vdd}}
-vlogic vdd_logic 0 {{vdd}}
-vreference vcm_source 0 0.9
-rreference vcm_source vcm 1k
-creference vcm 0 100p
-ireference iref 0 10u
-rireference iref 0 10Meg
-cireference iref 0 1p
+{REFERENCES}
 vclock clk 0 0
 vinp inp 0 dc 0.9 ac 1
 vinn inn 0 0.9

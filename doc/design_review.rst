@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the
-requirements and the plan. Each finding below names the failing case, its
-severity, the fix now in the design, and the test or run that covers it.
+Before any design work the plan went through a review that had only the
+requirements and the plan to work from. Each finding below names the failing
+case, its severity, the fix now in the design, and the test or run that
+covers it.
 "Open" means the covering run exists but its row is not yet met, or the part
 is not built yet; signoff/pending lists each such item.
 

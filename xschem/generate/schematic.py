@@ -1,4 +1,4 @@
-# Helpers that type out xschem schematics from kit symbols.
+# Functions that type out xschem schematics from kit symbols.
 import os, re
 PDK = os.environ.get('PDK_ROOT', '/opt/pdk') + '/sky130A/libs.tech/xschem/'
 DEV = '/usr/local/share/xschem/xschem_library/devices/'

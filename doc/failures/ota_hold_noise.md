@@ -34,7 +34,7 @@ At tt the open-loop gain is 93.2 dB, and the trim bench gives a largest step of 
 
 ## Attempts
 
-Figures are at tt. Rows marked "deck" are the bench's own hold deck and loop deck rerun by hand with the changed netlist, and the rest are signoff runs.
+Figures are at tt. Rows marked "deck" are the bench's own hold deck and loop deck rerun in plain ngspice with the changed netlist, and the rest are signoff runs.
 
 | Change, on top of the row above | hold uVrms | total uVrms | pm_deg | gm_db | cm_pm_deg | Run |
 |---|---|---|---|---|---|---|
