@@ -20,15 +20,7 @@ def cosim_deck(files, model):
     buffers = "\n".join(f"xbuffer_{name} {name}_logic 0 0 vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_2" for name in outputs)
     return f"""calibration: the stage with sg_cal from power-up to done
 {files}
-vsupply vdd_source 0 pwl(0 0 1u {{vdd}})
-rsupply vdd_source vdd 0.5
-xsupplies vdd_logic vcm iref bench_supplies
-vclock clk_source 0 pulse(0 {{vdd}} {trim_search.FIRST_EDGE} 0.2n 0.2n 99.8n {trim_search.PERIOD})
-rclock clk_source clk 50
-vinp inp_source 0 pwl(0 0 1u 0.9)
-vinn inn_source 0 pwl(0 0 1u 0.9)
-rinp inp_source inp 100
-rinn inn_source inn 100
+{stagesim.powered_bench(trim_search.FIRST_EDGE, trim_search.PERIOD)}
 vreset reset_source 0 pwl(0 0 {RELEASE} 0 {RELEASE + 0.1e-9} {{vdd}})
 rreset reset_source reset_pin 100
 
@@ -45,10 +37,7 @@ abridge_out [{" ".join(f"{name}_digital" for name in outputs)}] [{" ".join(f"{na
 cdone done 0 20f
 
 * STAGE AND SAR LOAD
-xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
-+ trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb sample_gain
-xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
-xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
+{stagesim.STAGE}
 
 .control
 save clk reset_pin done cal {" ".join(TRIM)} outp outn

@@ -19,12 +19,6 @@ LOGIC_PINS = """
 xpins vdd_logic cal ota_rst cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 mid_scale_pins
 """
 
-STAGE = """
-xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
-+ trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb sample_gain
-xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
-xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
-"""
 
 
 def common_mode_fixture(ota, outp, outn):
@@ -88,7 +82,7 @@ vclock clk 0 0
 vinp inp 0 dc 0.9 ac 1
 vinn inn 0 0.9
 {LOGIC_PINS}
-{STAGE}
+{stagesim.STAGE}
 {common_mode_fixture("xdut.xota", "outp", "outn")}
 rdc_p outp xdut.sa 1e9 noisy=0
 rdc_n outn xdut.sb 1e9 noisy=0

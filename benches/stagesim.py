@@ -67,6 +67,26 @@ def stage_files(env):
     ])
 
 
+# The stage with its SAR load, as every whole-stage deck instantiates it
+STAGE = """xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb sample_gain
+xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
+xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load"""
+
+
+def powered_bench(first_edge, period):
+    """Supply, references, clock and an input at common mode, all ramped up with vdd."""
+    return f"""vsupply vdd_source 0 pwl(0 0 1u {{vdd}})
+rsupply vdd_source vdd 0.5
+xsupplies vdd_logic vcm iref bench_supplies
+vclock clk_source 0 pulse(0 {{vdd}} {first_edge} 0.2n 0.2n 99.8n {period})
+rclock clk_source clk 50
+vinp inp_source 0 pwl(0 0 1u 0.9)
+vinn inn_source 0 pwl(0 0 1u 0.9)
+rinp inp_source inp 100
+rinn inn_source inn 100"""
+
+
 def wire_estimate(name):
     """A wire estimate of the stage, in farads, read from its netlist."""
     text = (ROOT / "spice" / "sample_gain.sp").read_text()

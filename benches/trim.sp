@@ -8,6 +8,8 @@ Vcmsrc vcms 0 0.9
 Rcm vcms vcm 1k
 Ccm vcm 0 100p
 Iref iref 0 10u
+Riref iref 0 10Meg
+Ciref iref 0 1p
 
 * TRIM CODE
 * The code counts up from 0 to 63, one code every 150 ns.

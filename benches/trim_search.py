@@ -91,25 +91,14 @@ def search_deck(files, plan, vdd):
             measures.append(f"meas tran {name}{index} find output_diff at={plan.held_time(cycle):.4e}")
     return f"""trim search on the stage
 {files}
-vsupply vdd_source 0 pwl(0 0 1u {{vdd}})
-rsupply vdd_source vdd 0.5
-xsupplies vdd_logic vcm iref bench_supplies
-vclock clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE} 0.2n 0.2n 99.8n {PERIOD})
-rclock clk_source clk 50
-vinp inp_source 0 pwl(0 0 1u 0.9)
-vinn inn_source 0 pwl(0 0 1u 0.9)
-rinp inp_source inp 100
-rinn inn_source inn 100
+{stagesim.powered_bench(FIRST_EDGE, PERIOD)}
 {sequence_sources(plan)}
 xcal cal_in cal vdd_logic 0 logic_pin
 xreset reset_in ota_rst vdd_logic 0 logic_pin
 xcompare compare_in cmp_clk vdd_logic 0 logic_pin
 {trims}
 {pins}
-xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
-+ trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb sample_gain
-xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
-xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
+{stagesim.STAGE}
 .control
 save outp outn cmp
 {stops}
