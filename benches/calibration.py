@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Power-up calibration of the whole stage with sg_cal through d_cosim: cycles to done, the code reached,
-and the offset at the stage input that the stage keeps at that code in normal operation afterwards."""
-
 import math
 import sys
 from pathlib import Path

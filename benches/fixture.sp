@@ -1,5 +1,3 @@
-* bench fixture of the sample-and-gain stage
-
 * SUPPLIES AND REFERENCES
 * Everything ramps with vdd over 1 us, so no junction is forward-biased at power-up.
 .subckt bench_supplies vdd_logic vcm iref

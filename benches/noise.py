@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Output noise estimate of the stage: sampled kT/C plus the hold-phase .noise of the transistors."""
-
 import math
 import sys
 

@@ -1,5 +1,3 @@
-"""Runs ngspice decks of the stage for the command benches and reads their printed figures."""
-
 import math
 import os
 import re

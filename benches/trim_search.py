@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Offset at the stage input before and after the power-up trim search, run bit for bit on the transistors."""
-
 import sys
 
 import stagesim

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs each named test command and prints one closing count. A test that can't run fails.
 set -u
 passed=0
 failed=0

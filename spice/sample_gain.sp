@@ -1,4 +1,3 @@
-* sample_gain: flip-around sample-and-gain stage, gain of two
 .subckt sample_gain vdd vss inp inn outp outn vcm iref clk cal ota_rst cmp_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb
 

@@ -1,5 +1,4 @@
 #!/bin/sh
-# Usage: tests/run_deck.sh CORNER TEMP VDD DECK
 set -eu
 
 if [ $# -ne 4 ]; then

@@ -45,16 +45,16 @@ Every figure below comes from the schematics (no block is drawn yet) with estima
 | function, settled error | 0.25 % FS | 0.037 | 18.3 | 0.045 | 0.065 | open (ss_cold) |
 | power | 4.5 mW | 1.26 | | | | met |
 | dc_gain, least over the swing | 70 dB | 93.2 | 9.9 | 74.6 | 91.6 | open (ss_cold) |
-| phase_margin | 60 deg | 90.3 | no value | 85.1 | 85.7 | open (ss_cold) |
-| cm_phase_margin | 45 deg | 66.7 | no value | 70.3 | 76.3 (bound) | open (ss_cold) |
+| phase_margin | 60 deg | 90.3 | no value | 85.0 | 85.5 | open (ss_cold) |
+| cm_phase_margin | 45 deg | 66.7 | no value | 70.4 | 76.3 (bound) | open (ss_cold) |
 | settling, error at 90 ns | 0.05 % | 0.0095 | 7.2 | 0.020 | 0.0005 | open (ss_cold) |
 | noise, estimate | 400 uVrms | 292 | no value | 313 | 358 | open (ss_cold) |
 | offset after calibration | ±1.5 mV | -0.90 to 0.30 | -7.3 to 10.7 | -1.05 to 0.54 | -0.96 to 0.41 | open (ss_cold) |
 | offset_before_trim (stretch) | none | -5.9 to 5.0 | -1.1 to 1.3 | -6.0 to 4.9 | -6.1 to 5.1 | printed |
 | calibration_cycles | 64 cycles | 33 | 33 | 33 | 33 | met |
 | calibration_result (own row, 2 samples at tt) | ±0.9 mV | -0.59, -0.29 | | | | met |
-| trim_span | 15 mV | 15.43 | 6.1 | 15.33 | 20.3 | open (ss_cold) |
-| trim_step | 0.5 mV | 0.494 | 0.196 | 0.490 | 0.648 | open (ff_hot) |
+| trim_span | 15 mV | 15.45 | 6.1 | 15.36 | 20.3 | open (ss_cold) |
+| trim_step | 0.5 mV | 0.494 | 0.196 | 0.491 | 0.650 | open (ff_hot) |
 | startup, output common mode at 5 us | 25 mV | 1.8 | 650 | 3.5 | 33.7 | open (ss_cold, ff_hot) |
 | model_agreement, model_sndr | | | | | | open, no model yet |
 | logic_bench, logic_reset | | | | | | open, no bench around the model yet |
@@ -101,7 +101,7 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 ## CPU time
 
-One run of each bench at tt, measured with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1` on this machine, against the estimates of the plan. The whole of CI (the tests and `signoff run`) took 73 CPU-minutes and 12.6 minutes on 8 cores, inside the 120 CPU-minutes that the plan allows, so about 40 minutes to spare and about 40 minutes of wall time on 2 cores.
+One run of each bench at tt, measured with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1` on this machine, against the estimates of the plan. The whole of CI (`.ci/run` on a clean clone: the tests and `signoff run`) took 70 CPU-minutes and 12.1 minutes on 8 cores, inside the 120 CPU-minutes that the plan allows, so about 50 minutes to spare and about 35 minutes of wall time on 2 cores.
 
 | Bench | Runs in CI | CPU of one run | CPU in CI | Plan's estimate of one run |
 |---|---|---|---|---|
