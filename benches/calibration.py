@@ -47,9 +47,7 @@ let code = {" + ".join(f"{2 ** (5 - index)} * (level_{name} gt 0.9)" for index, 
 let output_diff = v(outp) - v(outn)
 let first = finished + {FIRST_READ}
 let second = first + {trim_search.PERIOD}
-meas tran after0 find output_diff at=$&first
-meas tran after1 find output_diff at=$&second
-let offset = (after0 + after1) / 4 * 1000
+{stagesim.offset_reading("offset", ["$&first", "$&second"])}
 echo "released_s = $&released"
 echo "finished_s = $&finished"
 echo "code = $&code"
@@ -88,6 +86,7 @@ def main():
     print(f"done_cycles = {edges_between(result['released_s'], result['finished_s'])}")
     print(f"code = {result['code']:.0f}")
     print(f"offset_after_mv = {result['offset_mv']:.4f}")
+
 
 if __name__ == "__main__":
     try:

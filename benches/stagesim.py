@@ -85,6 +85,14 @@ rinp inp_source inp 100
 rinn inn_source inn 100"""
 
 
+def offset_reading(name, times):
+    """Control lines that set name to the offset at the stage input in mV: half the mean
+    differential output (output_diff) at the given ends of hold phases."""
+    lines = [f"meas tran {name}{index} find output_diff at={time}" for index, time in enumerate(times)]
+    total = " + ".join(f"{name}{index}" for index in range(len(times)))
+    return "\n".join(lines + [f"let {name} = ({total}) / {2 * len(times)} * 1000"])
+
+
 def wire_estimate(name):
     """A wire estimate of the stage, in farads, read from its netlist."""
     text = (ROOT / "spice" / "sample_gain.sp").read_text()

@@ -9,7 +9,6 @@ EDGE_DELAY = 0.5e-9          # registered outputs of the calibration logic
 RESET_CYCLES = 1
 INTEGRATE_CYCLES = 3
 BITS = 6
-MID_SCALE = 32
 
 
 def edge(cycle):
@@ -25,13 +24,13 @@ class Plan:
         self.cal_on = start_cycle
         self.bit_cycles = RESET_CYCLES + INTEGRATE_CYCLES + 1
         self.bit_start = [self.cal_on + 1 + bit * self.bit_cycles for bit in range(BITS)]
-        self.decide = [start + RESET_CYCLES + INTEGRATE_CYCLES + 1 for start in self.bit_start]
+        self.decide = [start + self.bit_cycles for start in self.bit_start]
         self.cal_off = self.decide[-1]
         # The first hold phase after calibration is skipped: its feedback capacitors still hold calibration charge.
         self.after = [self.cal_off + 2, self.cal_off + 3]
         self.end = self.after[-1] + 2
 
-    def held_time(self, cycle):
+    def hold_end(self, cycle):
         """The end of the hold phase of a cycle, just before the next edge."""
         return edge(cycle + 1) - 1e-9
 
@@ -83,10 +82,8 @@ def search_deck(files, plan, vdd):
     pins = "\n".join(f"xtrim{bit} trim_in{bit} trim{bit} vdd_logic 0 logic_pin" for bit in range(BITS))
     trim_bits = "\n".join(f"let bit{bit} = {int(bit == BITS - 1)}" for bit in range(BITS))
     decisions = "\n".join(decision_lines(bit, vdd) for bit in reversed(range(BITS)))
-    measures = []
-    for name, cycles in (("before", plan.before), ("after", plan.after)):
-        for index, cycle in enumerate(cycles):
-            measures.append(f"meas tran {name}{index} find output_diff at={plan.held_time(cycle):.4e}")
+    before = stagesim.offset_reading("precal", [f"{plan.hold_end(cycle):.4e}" for cycle in plan.before])
+    after = stagesim.offset_reading("postcal", [f"{plan.hold_end(cycle):.4e}" for cycle in plan.after])
     return f"""trim search on the stage
 {files}
 {stagesim.powered_bench(FIRST_EDGE, PERIOD)}
@@ -104,9 +101,8 @@ save outp outn cmp
 tran 1n {edge(plan.end):.4e}
 {decisions}
 let output_diff = v(outp) - v(outn)
-{chr(10).join(measures)}
-let precal = (before0 + before1) / 4 * 1000
-let postcal = (after0 + after1) / 4 * 1000
+{before}
+{after}
 let code = {" + ".join(f"bit{bit} * {2 ** bit}" for bit in range(BITS))}
 echo "code = $&code"
 echo "offset_precal_mv = $&precal"

@@ -71,6 +71,14 @@ class Netlist(unittest.TestCase):
                 stagesim.environment()
 
 
+class Offset(unittest.TestCase):
+    def test_half_the_mean_output_in_millivolts(self):
+        lines = stagesim.offset_reading("after", ["1u", "2u"]).splitlines()
+        self.assertEqual(lines, ["meas tran after0 find output_diff at=1u",
+                                 "meas tran after1 find output_diff at=2u",
+                                 "let after = (after0 + after1) / 4 * 1000"])
+
+
 class Search(unittest.TestCase):
     def test_plan_follows_the_calibration_sequence(self):
         plan = trim_search.Plan()
@@ -78,7 +86,7 @@ class Search(unittest.TestCase):
         self.assertEqual(plan.decide[0] - plan.bit_start[0], 5)
         self.assertLess(plan.before[-1], plan.cal_on)
         self.assertGreater(plan.after[0], plan.cal_off + 1)
-        self.assertLess(plan.held_time(plan.after[-1]), trim_search.edge(plan.end))
+        self.assertLess(plan.hold_end(plan.after[-1]), trim_search.edge(plan.end))
 
     def test_decision_clears_on_a_high_comparator(self):
         lines = trim_search.decision_lines(5, 1.8).splitlines()
