@@ -101,7 +101,7 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 ## CPU time
 
-One run of each bench at tt, measured with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1` on this machine, against the estimates of the plan. The whole of CI (`.ci/run` on a clean clone: the tests and `signoff run`) took 70 CPU-minutes and 12.1 minutes on 8 cores, inside the 120 CPU-minutes that the plan allows, so about 50 minutes to spare and about 35 minutes of wall time on 2 cores.
+One run of each bench at tt, measured with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1` on this machine, against the estimates of the plan. The whole of CI (`.ci/run` on a clean clone: the tests and `signoff run`) took 70 CPU-minutes and 12.3 minutes on 8 cores, inside the 120 CPU-minutes that the plan allows, so about 50 minutes to spare and about 35 minutes of wall time on 2 cores.
 
 | Bench | Runs in CI | CPU of one run | CPU in CI | Plan's estimate of one run |
 |---|---|---|---|---|
