@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test signoff check stage clean
+.PHONY: all netlists rtl test signoff check stage seeds-startup-loop seeds-trim clean
 
 all: netlists rtl
 
@@ -34,6 +34,19 @@ check: test signoff
 
 stage: all
 	signoff sim signoff/sample_gain.toml function --corner tt
+
+# MISMATCH SPREAD
+# Long runs, outside CI. SEED_CORNERS, SEED_SAMPLES and SEED_OUT narrow a trial run.
+SEED_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+SEED_SAMPLES ?= 10
+SPREAD = python3 benches/seed_spread.py --corners $(SEED_CORNERS) --samples $(SEED_SAMPLES)
+
+seeds-startup-loop: all
+	$(SPREAD) --out $(or $(SEED_OUT),doc/seeds/startup_loop.md) \
+		startup:vocm_error_mv,settle_us,x1cm_error_mv,x1cm_settle_us loop:cm_pm_deg,cm_out_pm_deg,cm_first_pm_deg
+
+seeds-trim: all
+	$(SPREAD) --out $(or $(SEED_OUT),doc/seeds/trim.md) trim:step_max_mv,span_mv
 
 clean:
 	rm -rf build

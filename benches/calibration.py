@@ -10,11 +10,16 @@ RELEASE = 2.5e-6             # rst_n, after the bias and both common-mode loops 
 RUN_END = 10e-6
 FIRST_READ = 197e-9         # end of the second hold phase after done; the first is stale
 TRIM = [f"trim{bit}" for bit in reversed(range(6))]
+OUTPUTS = ["done", "cmp_clk", "ota_rst", "cal", *TRIM]   # sg_cal_cosim's pins_out, most significant first
+
+
+def code_expression():
+    """The trim code from the levels that the deck reads on the trim pins."""
+    return " + ".join(f"{2 ** (5 - index)} * (level_{name} gt 0.9)" for index, name in enumerate(TRIM))
 
 
 def cosim_deck(files, model):
-    outputs = ["done", "cmp_clk", "ota_rst", "cal", *TRIM]
-    buffers = "\n".join(f"xbuffer_{name} {name}_logic 0 0 vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_2" for name in outputs)
+    buffers = "\n".join(f"xbuffer_{name} {name}_logic 0 0 vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_2" for name in OUTPUTS)
     return f"""calibration: the stage with sg_cal from power-up to done
 {files}
 {stagesim.powered_bench(trim_search.FIRST_EDGE, trim_search.PERIOD)}
@@ -26,14 +31,14 @@ xclock_in clk 0 0 vdd_logic vdd_logic clock_logic sky130_fd_sc_hd__buf_1
 xreset_in reset_pin 0 0 vdd_logic vdd_logic reset_logic sky130_fd_sc_hd__buf_1
 abridge_in [cmp reset_logic clock_logic] [cmp_digital reset_digital clock_digital] to_digital
 .model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p
-alogic [cmp_digital reset_digital clock_digital] [{" ".join(f"{name}_digital" for name in outputs)}] sequencer
+alogic [cmp_digital reset_digital clock_digital] [{" ".join(f"{name}_digital" for name in OUTPUTS)}] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["{model}"]
-abridge_out [{" ".join(f"{name}_digital" for name in outputs)}] [{" ".join(f"{name}_logic" for name in outputs)}] to_analog
+abridge_out [{" ".join(f"{name}_digital" for name in OUTPUTS)}] [{" ".join(f"{name}_logic" for name in OUTPUTS)}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 {buffers}
 cdone done 0 20f
 
-* STAGE AND SAR LOAD
+* STAGE, SAR LOAD AND COMMON-MODE HOLD
 {stagesim.STAGE}
 
 .control
@@ -43,7 +48,7 @@ meas tran released when v(reset_pin)=0.9 rise=1
 meas tran finished when v(done)=0.9 rise=1
 let read = finished + 50n
 {chr(10).join(f"meas tran level_{name} find v({name}) at=$&read" for name in TRIM)}
-let code = {" + ".join(f"{2 ** (5 - index)} * (level_{name} gt 0.9)" for index, name in enumerate(TRIM))}
+let code = {code_expression()}
 let output_diff = v(outp) - v(outn)
 let first = finished + {FIRST_READ}
 let second = first + {trim_search.PERIOD}

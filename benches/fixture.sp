@@ -42,3 +42,33 @@ xtrim3 0 trim3 vdd_logic 0 logic_pin
 xtrim4 0 trim4 vdd_logic 0 logic_pin
 xtrim5 vdd_logic trim5 vdd_logic 0 logic_pin
 .ends mid_scale_pins
+
+* STAGE WITH ITS SAR LOAD
+.subckt loaded_stage vdd inp inn outp outn vcm iref clk cal ota_rst cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp
+xstage vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb sample_gain
+xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
+xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
+.ends loaded_stage
+
+* COMMON-MODE HOLD
+* Holds a floating switched-capacitor node at the level that its capacitors leave in
+* steady state, (v(a) + v(b))/2 + v(top) - v(bottom). The source only senses, and the
+* 100 MOhm path is noiseless and open at 100 kHz and above for 0.2 pF or more on the
+* node, so only the operating point sees it. It still holds the node against the leakage
+* that gmin puts on its switch junctions.
+.subckt cm_hold a b node top bottom
+bhold level 0 v = (v(a) + v(b))/2 + v(top) - v(bottom)
+rhold level node 1e8 noisy=0
+.ends cm_hold
+
+* SUMMING-NODE HOLD
+* Gives a summing node its DC level in a static hold phase, vcm plus half the differential
+* output on its own side. A plain resistor to the output would also feed the output common
+* mode back to the OTA inputs, and that positive loop has a second operating point with the
+* inputs near 0.4 V and x1 near vdd at ss, -40 C.
+.subckt summing_hold node out other vcm
+bhold level 0 v = v(vcm) + (v(out) - v(other))/2
+rhold level node 1e9 noisy=0
+.ends summing_hold

@@ -28,10 +28,11 @@ rinn inn_source inn 100
 xpins vdd_logic cal ota_rst cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 mid_scale_pins
 
 * STAGE AND SAR LOAD
-xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
-+ trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb sample_gain
-xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
-xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
+xdut vdd inp inn outp outn vcm iref clk cal ota_rst cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp loaded_stage
+
+* COMMON-MODE HOLD
+xhold_out outp outn xdut.xstage.xota.vctl xdut.xstage.xota.vref2 vcm cm_hold
 
 .control
 save inp inn outp outn vdd i(vsupply)

@@ -58,23 +58,20 @@ xcmp vdd vss outp outn vss cmp cmpb strongarm
 
 * DIFFERENTIAL LOOP PROBE
 * Middlebrook double injection between each summing node and its OTA input, with opposite
-* signs on the two sides. The 1 GOhm resistors across the feedback capacitors only give the
-* summing nodes their DC level.
+* signs on the two sides. The summing-node holds only give the summing nodes their DC level.
 Vbrkp fp sump dc 0 ac 1
 Vbrkn fn sumn dc 0 ac 1 180
 Ibrkp 0 fp dc 0 ac 0
 Ibrkn 0 fn dc 0 ac 0 180
-Rdcp sump bfp 1e9 noisy=0
-Rdcn sumn bfn 1e9 noisy=0
+xdcp sump outp outn vcm summing_hold
+xdcn sumn outn outp vcm summing_hold
 
-* CMFB HOLD FIXTURE
-* In steady state the switched capacitors leave vctl below the output common mode by vcm minus
-* vref2. This fixture sets that level at DC. At the loop frequencies it is open, so the sense and
-* switched capacitors alone close the output common-mode loop.
-Rsenp outp avg 1e9 noisy=0
-Rsenn outn avg 1e9 noisy=0
-Vhold avg nhold dc 0.25
-Rhold nhold xota.vctl 1e8 noisy=0
+* COMMON-MODE HOLD
+xhold_out outp outn xota.vctl xota.vref2 vcm cm_hold
+
+* The operating point has a second solution with x1 near vdd and the outputs low, so the
+* solver is started near the intended one.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xota.x1p)=0.75 v(xota.x1n)=0.75
 
 * COMMON-MODE KICKS
 * The common-mode loops close on vctl and cmn inside the cell, where no probe can be inserted,
@@ -95,9 +92,6 @@ Ckickn kickf xota.x1n 10f
 set num_threads=1
 
 * OPERATING POINT
-op
-let shift = v(vcm) - v(xota.vref2)
-alter Vhold dc = shift
 op
 let outcm = (v(outp) + v(outn))/2
 let vctl = v(xota.vctl)
@@ -160,15 +154,10 @@ echo "cm_out_overshoot = $&out_over"
 echo "cm_first_overshoot = $&first_over"
 
 * PHASE MARGIN FROM OVERSHOOT
-* Second-order reading. An overshoot below 1e-4 is read as critical damping, so such a
-* figure is a lower bound of 76 degrees.
-let over = vector(2)
-let over[0] = out_over
-let over[1] = first_over
-let over = over + (1e-4 - over)*(over lt 1e-4)
-let zeta = -ln(over)/sqrt(pi^2 + ln(over)^2)
-let zeta = zeta + (1 - zeta)*(over le 1e-4)
-let margin = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+let overshoot = vector(2)
+let overshoot[0] = out_over
+let overshoot[1] = first_over
+.include overshoot_margin.inc
 let cm_out_pm_deg = margin[0]
 let cm_first_pm_deg = margin[1]
 let cm_pm_deg = vecmin(margin)

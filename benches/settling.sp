@@ -26,18 +26,19 @@ rinn inn_source inn 100
 xpins vdd_logic cal ota_rst cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 mid_scale_pins
 
 * STAGE AND SAR LOAD
-xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
-+ trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb sample_gain
-xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
-xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
+xdut vdd inp inn outp outn vcm iref clk cal ota_rst cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp loaded_stage
+
+* COMMON-MODE HOLD
+xhold_out outp outn xdut.xstage.xota.vctl xdut.xstage.xota.vref2 vcm cm_hold
 
 .control
-save outp outn heldp heldn xdut.p2
+save outp outn xdut.heldp xdut.heldn xdut.xstage.p2
 tran 0.5n 5.1u
 let output_diff = v(outp) - v(outn)
-let held_diff = v(heldp) - v(heldn)
+let held_diff = v(xdut.heldp) - v(xdut.heldn)
 meas tran held_before find held_diff at=4.09u
-meas tran hold_start when v(xdut.p2)=0.9 rise=last
+meas tran hold_start when v(xdut.xstage.p2)=0.9 rise=last
 let t90 = hold_start + 90n
 meas tran step_90 find output_diff at=$&t90
 meas tran step_final find output_diff at=5.099u

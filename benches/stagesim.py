@@ -65,11 +65,10 @@ def stage_files(env):
     ])
 
 
-# The stage with its SAR load, as every whole-stage deck instantiates it
-STAGE = """xdut vdd 0 inp inn outp outn vcm iref clk cal ota_rst cmp_clk
-+ trim0 trim1 trim2 trim3 trim4 trim5 cmp sar_trk sar_trkb sample_gain
-xsarp outp heldp sar_trk sar_trkb vdd 0 sar_load
-xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load"""
+# The stage with its SAR load and the common-mode hold, as every whole-stage deck has them
+STAGE = """xdut vdd inp inn outp outn vcm iref clk cal ota_rst cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp loaded_stage
+xhold_out outp outn xdut.xstage.xota.vctl xdut.xstage.xota.vref2 vcm cm_hold"""
 
 
 def powered_bench(first_edge, period):
@@ -93,18 +92,22 @@ def offset_reading(name, times):
     return "\n".join(lines + [f"let {name} = ({total}) / {2 * len(times)} * 1000"])
 
 
-def wire_estimate(name):
+def stage_netlist():
+    return (ROOT / "spice" / "sample_gain.sp").read_text()
+
+
+def wire_estimate(name, text=None):
     """A wire estimate of the stage, in farads, read from its netlist."""
-    text = (ROOT / "spice" / "sample_gain.sp").read_text()
+    text = stage_netlist() if text is None else text
     match = re.search(rf"(?im)^{re.escape(name)}\s+\S+\s+\S+\s+([0-9.]+)([fp])\s*$", text)
     if not match:
         raise SimulationError(f"no wire estimate {name} in the stage's netlist")
     return float(match[1]) * {"f": 1e-15, "p": 1e-12}[match[2].lower()]
 
 
-def mim_units(prefix):
-    """Width and length of each cap_mim_m3_1 unit whose instance name starts with prefix."""
-    text = (ROOT / "spice" / "sample_gain.sp").read_text()
+def mim_units(prefix, text=None):
+    """Width and length of each cap_mim_m3_1 unit of the stage whose instance name starts with prefix."""
+    text = stage_netlist() if text is None else text
     units = [(float(w), float(l)) for w, l in
              re.findall(rf"(?im)^{re.escape(prefix)}\w*\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+W=([0-9.]+)\s+L=([0-9.]+)", text)]
     if not units:

@@ -67,28 +67,17 @@ Cinp inp vcm 0.6p
 xsar_p outp heldp vdd vss vdd vss sar_load
 xsar_n outn heldn vdd vss vdd vss sar_load
 
-* CMFB HOLD FIXTURE
-* In steady state the switched capacitors leave vctl below the output common mode by vcm minus
-* vref2, and this fixture holds that level. The 1e8 resistor keeps it well above the junction
-* leakage that gmin puts on vctl.
-Rsenp outp avg 1e9
-Rsenn outn avg 1e9
-Vhold avg nhold dc 0.25
-Rhold nhold xota.vctl 1e8
+* COMMON-MODE HOLD
+xhold_out outp outn xota.vctl xota.vref2 vcm cm_hold
 
 * Starting guesses for the operating point, which otherwise falls back to a transient one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9 v(xota.x1p)=0.75 v(xota.x1n)=0.75
 + v(xota.vctl)=0.65
 
-.save v(outp) v(outn) v(xota.vctl) v(avg) v(vcm) v(xota.vref2)
+.save v(outp) v(outn) v(xota.vctl) v(vcm) v(xota.vref2)
 
 .control
 set num_threads=1
-
-* OPERATING POINT
-op
-let shift = v(vcm) - v(xota.vref2)
-alter Vhold dc = shift
 
 * OFFSET AT EVERY CODE
 tran 1n 9600n

@@ -73,6 +73,21 @@ def decision_lines(bit, vdd):
     return "\n".join(lines)
 
 
+def code_expression():
+    return " + ".join(f"bit{bit} * {2 ** bit}" for bit in range(BITS))
+
+
+def readings(plan):
+    """Control lines that print the code found and the offsets before and after the search."""
+    before = stagesim.offset_reading("precal", [f"{plan.hold_end(cycle):.4e}" for cycle in plan.before])
+    after = stagesim.offset_reading("postcal", [f"{plan.hold_end(cycle):.4e}" for cycle in plan.after])
+    return "\n".join(["let output_diff = v(outp) - v(outn)", before, after,
+                      f"let code = {code_expression()}",
+                      'echo "code = $&code"',
+                      'echo "offset_precal_mv = $&precal"',
+                      'echo "offset_mv = $&postcal"'])
+
+
 def search_deck(files, plan, vdd):
     """One transient: mid-scale trim in normal operation, the search in calibration mode,
     then normal operation at the found code. Each decision stops the run, reads the
@@ -82,8 +97,6 @@ def search_deck(files, plan, vdd):
     pins = "\n".join(f"xtrim{bit} trim_in{bit} trim{bit} vdd_logic 0 logic_pin" for bit in range(BITS))
     trim_bits = "\n".join(f"let bit{bit} = {int(bit == BITS - 1)}" for bit in range(BITS))
     decisions = "\n".join(decision_lines(bit, vdd) for bit in reversed(range(BITS)))
-    before = stagesim.offset_reading("precal", [f"{plan.hold_end(cycle):.4e}" for cycle in plan.before])
-    after = stagesim.offset_reading("postcal", [f"{plan.hold_end(cycle):.4e}" for cycle in plan.after])
     return f"""trim search on the stage
 {files}
 {stagesim.powered_bench(FIRST_EDGE, PERIOD)}
@@ -100,13 +113,7 @@ save outp outn cmp
 {trim_bits}
 tran 1n {edge(plan.end):.4e}
 {decisions}
-let output_diff = v(outp) - v(outn)
-{before}
-{after}
-let code = {" + ".join(f"bit{bit} * {2 ** bit}" for bit in range(BITS))}
-echo "code = $&code"
-echo "offset_precal_mv = $&precal"
-echo "offset_mv = $&postcal"
+{readings(plan)}
 .endc
 .end
 """

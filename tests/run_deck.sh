@@ -54,13 +54,21 @@ done
     tail -n +2 "$deck"
 } > "$run/deck.sp"
 
+# SIMULATOR SETTINGS
+# The same as signoff's start-up file, since ngbehavior=hsa changes the kit's model binning.
+printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$run/.spiceinit"
+
 # RUN
 status=0
-(cd "$run" && ngspice -b deck.sp) > "$run/log" 2>&1 || status=$?
+(cd "$run" && SPICE_USERINIT_DIR="$run" ngspice -b deck.sp) > "$run/log" 2>&1 || status=$?
 grep -E '^ *[A-Za-z_0-9]+ *= |PASS|FAIL' "$run/log" | grep -v '^ *vdd *=' || true
 
 if [ "$status" -ne 0 ]; then
     echo "FAIL: ngspice exited with $status, see $run/log" >&2
+    exit 1
+fi
+if ! grep -q 'Compatibility modes selected: hs a' "$run/log"; then
+    echo "FAIL: ngspice did not take ngbehavior=hsa from $run/.spiceinit" >&2
     exit 1
 fi
 if grep -qiE '^ *error|fatal|could not find|no such vector|failed!|aborted' "$run/log"; then

@@ -1,15 +1,15 @@
 import math
 import os
+import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import calibration  # noqa: E402
 import stagesim  # noqa: E402
-import trim_search  # noqa: E402
 
 
 class Figures(unittest.TestCase):
@@ -79,36 +79,36 @@ class Offset(unittest.TestCase):
                                  "let after = (after0 + after1) / 4 * 1000"])
 
 
-class Search(unittest.TestCase):
-    def test_plan_follows_the_calibration_sequence(self):
-        plan = trim_search.Plan()
-        self.assertEqual(len(plan.decide), 6)
-        self.assertEqual(plan.decide[0] - plan.bit_start[0], 5)
-        self.assertLess(plan.before[-1], plan.cal_on)
-        self.assertGreater(plan.after[0], plan.cal_off + 1)
-        self.assertLess(plan.hold_end(plan.after[-1]), trim_search.edge(plan.end))
+class Run(unittest.TestCase):
+    """ngspice stands in as a process that gives a known log and exit status."""
 
-    def test_decision_clears_on_a_high_comparator(self):
-        lines = trim_search.decision_lines(5, 1.8).splitlines()
-        self.assertIn("if decision > 0.9000", lines)
-        self.assertIn("  alter vtrim5 dc = 0", lines)
-        self.assertIn("alter vtrim4 dc = 1.8000", lines)
-        self.assertNotIn("alter vtrim-1", trim_search.decision_lines(0, 1.8))
+    def run_with(self, log, status, wanted=("onoise",)):
+        done = subprocess.CompletedProcess(["ngspice"], status, stdout=log, stderr="")
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(stagesim.subprocess, "run", return_value=done):
+            values = stagesim.run("deck\n.end\n", "hold", folder, list(wanted))
+            self.assertEqual(Path(folder, "hold.log").read_text(), log)
+            return values
 
-    def test_logic_source_steps(self):
-        self.assertEqual(trim_search.pwl([(1e-6, 1), (2e-6, 0)]),
-                         "0 0 1.0000e-06 {0*vdd} 1.0001e-06 {1*vdd} 2.0000e-06 {1*vdd} 2.0001e-06 {0*vdd}")
+    def test_clean_run_gives_its_figures(self):
+        self.assertEqual(self.run_with("onoise = 2.5e-04\n", 0), {"onoise": 2.5e-4})
 
+    def test_exit_status_fails(self):
+        with self.assertRaises(stagesim.SimulationError):
+            self.run_with("onoise = 2.5e-04\n", 1)
 
-class Cycles(unittest.TestCase):
-    def test_counts_edges_after_release(self):
-        # Edges at 1.0 us + k * 200 ns; release at 2.5 us, done just after the 33rd edge (9.0 us).
-        self.assertEqual(calibration.edges_between(2.50005e-6, 9.0015e-6), 33)
-        self.assertEqual(calibration.edges_between(2.50005e-6, 8.8015e-6), 32)
+    def test_missing_figure_fails(self):
+        with self.assertRaises(stagesim.SimulationError):
+            self.run_with("onoise = 2.5e-04\n", 0, ["onoise", "unit"])
+        with self.assertRaises(stagesim.SimulationError):
+            self.run_with("", 0)
 
-    def test_done_before_release_fails(self):
-        with self.assertRaises(ValueError):
-            calibration.edges_between(9.0e-6, 2.5e-6)
+    def test_figure_that_is_no_number_fails(self):
+        with self.assertRaises(stagesim.SimulationError):
+            self.run_with("onoise = nan\n", 0)
+
+    def test_error_line_fails(self):
+        with self.assertRaises(stagesim.SimulationError):
+            self.run_with("Error: no such vector onoise_total\nonoise = 2.5e-04\n", 0)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-# Types out the ota_core and bias schematics of xschem/.
+# Types out the ota_core schematic of xschem/.
 from pathlib import Path
 
 SCRIPT = 'xschem/generate/ota_cells.py'
@@ -78,27 +78,12 @@ class Sch:
 
 
 P = dict(
-  # bias
-  wpr=7.4, lpr=1, wpb=2.47, wnb=9, lnb=2, wnc=0.42, lnc=2, wpc=1.2, lpc=2,
-  # ota
-  win=20, lin=1, wtail=90, wps=26.3, lps=1, wpc_=20, lpc_=0.5, wnc_=64, lnc_=0.2,
-  wsc=26, wcmd=5.45, lsc=3, lrs=9, lrd=47.4, wd=38, ld=0.5, wl=86, ll=0.5,
-  cc=31.5, wct=2.47, wcp=10, wr1n=1.45, wr1p=1.23, wr2p=1.4, wr2n=4.5,
-  cm=9.85, cs=6.9, wu=0.5, lu=6.9, cx=24, co=24,
+  win=20, lin=1, wtail=90, wps=26.3, lps=1, wpc=20, lpc=0.5, wnc=64, lnc=0.2,
+  wsc=26, lsc=3, lrs=9, wd=38, ld=0.5, wl=86, ll=0.5, cc=31.5, cx=24, co=24,
+  wr1n=1.45, wr1p=1.85, wsat=4.5, wsan=8, wsap=2, cr2=10,
+  weat=4.5, wean=4, weap=4, lea=2, wead=4, lead=4, wcfp=6.7, wcfn=5.3, wcmd=2.8, lrcmd=85,
+  cm=9.85, cs=6.9, cvctl=28, wswn=0.42, wswp=1, lsw=0.35, wu=0.5, lu=6.9,
 )
-
-# BIAS
-s = Sch([('vdd','io'),('vss','io'),('iref','io'),('vbn','out'),('vbnc','out'),('vbp','out'),('vbpc','out')])
-s.mos('p','M_ref','iref','iref','vdd','vdd',P['wpr'],P['lpr'])
-s.mos('p','M_pn','vbn','iref','vdd','vdd',P['wpr'],P['lpr'])
-s.mos('p','M_pnc','vbnc','iref','vdd','vdd',P['wpr'],P['lpr'])
-s.mos('n','M_nb','vbn','vbn','vss','vss',P['wnb'],P['lnb'])
-s.mos('n','M_nnc','vbnc','vbnc','vss','vss',P['wnc'],P['lnc'])
-s.mos('n','M_np','vbp','vbn','vss','vss',P['wnb'],P['lnb'])
-s.mos('n','M_npc','vbpc','vbn','vss','vss',P['wnb'],P['lnb'])
-s.mos('p','M_pb','vbp','vbp','vdd','vdd',P['wpb'],P['lpr'])
-s.mos('pl','M_pbc','vbpc','vbpc','vdd','vdd',P['wpc'],P['lpc'])
-s.write(OUT / 'bias.sch')
 
 # OTA CORE
 ports = [('vdd','io'),('vss','io'),('inp','in'),('inn','in'),('outp','out'),('outn','out'),('vcm','in'),
@@ -111,44 +96,56 @@ s.mos('nl','M_inp','fa','inp','tail','vss',P['win'],P['lin'],nf=4)
 s.mos('nl','M_inn','fb','inn','tail','vss',P['win'],P['lin'],nf=4)
 for h, x1 in (('a','x1p'),('b','x1n')):
     s.mos('p',f'M_src{h}',f'f{h}','vbp','vdd','vdd',P['wps'],P['lps'],nf=8)
-    s.mos('pl',f'M_pcas{h}',x1,'vbpc',f'f{h}','vdd',P['wpc_'],P['lpc_'],nf=4)
-    s.mos('n',f'M_ncas{h}',x1,'vbnc',f's{h}','vss',P['wnc_'],P['lnc_'],nf=2)
-    s.mos('n',f'M_sinkc{h}',f's{h}','cmn',f'd{h}','vss',P['wsc'],P['lsc'],nf=2)
+    s.mos('pl',f'M_pcas{h}',x1,'vbpc',f'f{h}','vdd',P['wpc'],P['lpc'],nf=4)
+    s.mos('n',f'M_ncas{h}',x1,'vbnc',f's{h}','vss',P['wnc'],P['lnc'],nf=2)
+    s.mos('n',f'M_sink{h}',f's{h}','cmn',f'd{h}','vss',P['wsc'],P['lsc'],nf=2)
     s.res(f'R_sink{h}',f'd{h}','vss','vss',1,P['lrs'])
 s.newrow()
 # second stage and compensation
 for h, x1, o in (('a','x1p','outp'),('b','x1n','outn')):
-    s.mos('n',f'M_drv{h}',o,x1,'vss','vss',P['wd'],P['ld'],nf=4)
-    s.mos('p',f'M_load{h}',o,'vctl','vdd','vdd',P['wl'],P['ll'],nf=8)
+    s.mos('n',f'M_drv{h}',o,x1,'vss','vss',P['wd'],P['ld'],nf=8)
+    s.mos('pl',f'M_load{h}',o,'vctl','vdd','vdd',P['wl'],P['ll'],nf=8)
     s.mim(f'C_comp{h}',o,f's{h}',P['cc'],P['cc'])
 s.newrow()
 # first-stage common mode
-s.mos('p','M_cmt1','ct1','vbp','vdd','vdd',P['wct'],1)
-s.mos('p','M_cmt2','ct2','vbp','vdd','vdd',P['wct'],1)
-s.mos('pl','M_cma','cmd','x1p','ct1','ct1',P['wcp'],1)
-s.mos('pl','M_cmb','cmn','vref1','ct1','ct1',P['wcp'],1)
-s.mos('pl','M_cmc','cmd','x1n','ct2','ct2',P['wcp'],1)
-s.mos('pl','M_cmd','cmn','vref1','ct2','ct2',P['wcp'],1)
-s.mos('n','M_cmdn','cmd','cmd','dcmd','vss',P['wcmd'],P['lsc'])
-s.mos('n','M_cmnn','cmn','cmn','dcmn','vss',P['wcmd'],P['lsc'])
-s.res('R_cmd','dcmd','vss','vss',1,P['lrd'])
-s.res('R_cmn','dcmn','vss','vss',1,P['lrd'])
+s.mos('n','M_eat','et','vbn','vss','vss',P['weat'],2)
+s.mos('nl','M_eaa1','ea','x1p','et','vss',P['wean'],1)
+s.mos('nl','M_eaa2','ea','x1n','et','vss',P['wean'],1)
+s.mos('nl','M_eab1','eb','vref1','et','vss',P['wean'],1)
+s.mos('nl','M_eab2','eb','vref1','et','vss',P['wean'],1)
+s.mos('pl','M_eapa','ea','ea','vdd','vdd',P['weap'],P['lea'])
+s.mos('pl','M_eapb','eb','eb','vdd','vdd',P['weap'],P['lea'])
+s.mos('pl','M_eam','cmn','ea','vdd','vdd',P['weap'],P['lea'])
+s.mos('pl','M_ebm','ebd','eb','vdd','vdd',P['weap'],P['lea'])
+s.mos('n','M_ebd','ebd','ebd','vss','vss',P['wead'],P['lead'])
+s.mos('n','M_ebn','cmn','ebd','vss','vss',P['wead'],P['lead'])
+s.mos('p','M_cfp','cmn','vbp','vdd','vdd',P['wcfp'],2)
+s.mos('n','M_cfn','cmn','vbn','vss','vss',P['wcfn'],2)
+s.mos('n','M_cmd','cmn','cmn','dcm','vss',P['wcmd'],P['lsc'])
+s.res('R_cmd','dcm','vss','vss',1,P['lrcmd'])
+s.newrow()
 # replicas
 s.mos('p','M_rep1p','vref1','vbp','vdd','vdd',P['wr1p'],1)
 s.mos('n','M_rep1n','vref1','vref1','vss','vss',P['wr1n'],P['ld'])
-s.mos('p','M_rep2p','vref2','vref2','vdd','vdd',P['wr2p'],P['ll'])
-s.mos('n','M_rep2n','vref2','vbn','vss','vss',P['wr2n'],2)
+s.mos('pl','M_rep2p','r2d','vref2','vdd','vdd',P['wl']/8,P['ll'])
+s.mos('n','M_rep2n','r2d','vref1','vss','vss',P['wd']/8,P['ld'])
+s.mos('n','M_sat','st','vbn','vss','vss',P['wsat'],2)
+s.mos('nl','M_saa','vref2','vcm','st','vss',P['wsan'],1)
+s.mos('nl','M_sab','sg','r2d','st','vss',P['wsan'],1)
+s.mos('pl','M_sapa','vref2','sg','vdd','vdd',P['wsap'],1)
+s.mos('pl','M_sapb','sg','sg','vdd','vdd',P['wsap'],1)
+s.mim('C_r2c','r2d','vref2',P['cr2'],P['cr2'])
 s.newrow()
 # output switched-capacitor common mode
 s.mim('C_senp','outp','vctl',P['cm'],P['cm'])
 s.mim('C_senn','outn','vctl',P['cm'],P['cm'])
+s.mim('C_vctl','vctl','vdd',P['cvctl'],P['cvctl'])
 s.mim('C_swp','tp','bp',P['cs'],P['cs'])
 s.mim('C_swn','tn','bn',P['cs'],P['cs'])
-sw = [('tp','vref2','1'),('tn','vref2','1'),('bp','vcm','1'),('bn','vcm','1'),
-      ('tp','vctl','2'),('tn','vctl','2'),('bp','outp','2'),('bn','outn','2')]
-for i,(a,b,ph) in enumerate(sw):
-    s.mos('nl',f'M_swn{i}',a,f'cm{ph}',b,'vss',0.42,0.15)
-    s.mos('p',f'M_swp{i}',a,f'cm{ph}b',b,'vdd',0.84,0.15)
+for h, o in (('p','outp'),('n','outn')):
+    for i, (a, b, ph) in enumerate(((f't{h}','vref2','1'),(f'b{h}','vcm','1'),(f't{h}','vctl','2'),(f'b{h}',o,'2'))):
+        s.mos('nl',f'M_swo{h}{i}n',a,f'cm{ph}',b,'vss',P['wswn'],P['lsw'])
+        s.mos('pl',f'M_swo{h}{i}p',a,f'cm{ph}b',b,'vdd',P['wswp'],P['lsw'])
 s.newrow()
 # reset switches
 s.mos('nl','M_rst1n','x1p','rst','x1n','vss',2,0.15)
@@ -160,7 +157,8 @@ s.newrow()
 for k in range(6):
     s.mos('p',f'M_tinvp{k}',f'trimb{k}',f'trim{k}','vdd','vdd',0.84,0.15)
     s.mos('n',f'M_tinvn{k}',f'trimb{k}',f'trim{k}','vss','vss',0.42,0.15)
-    s.mos('n',f'M_unit{k}',f'tu{k}','vbn','vss','vss',P['wu'],P['lu'],mult=2**k)
+    for i in range(2 ** k):
+        s.mos('n',f'M_unit{k}_{i}',f'tu{k}','vbn','vss','vss',P['wu'],P['lu'])
     s.mos('n',f'M_stra{k}','fa',f'trim{k}',f'tu{k}','vss',0.42,0.15)
     s.mos('n',f'M_strb{k}','fb',f'trimb{k}',f'tu{k}','vss',0.42,0.15)
 s.newrow()
