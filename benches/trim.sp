@@ -55,13 +55,17 @@ Xota vdd vss inp inn outp outn vcm vbn vbnc vbp vbpc vss vdd vdd vss vss vdd
 + trim0 trim1 trim2 trim3 trim4 trim5 ota_core
 
 * FOLLOWER FEEDBACK
-* Each output returns to the opposite input, so the differential output equals the offset at the
-* OTA input. The capacitors keep the hold-phase feedback factor near the loop crossover, and
-* the resistors settle each code within a few tens of nanoseconds.
-Rfbp outp inn 20k
+* Each input follows the opposite output's half of the differential output around vcm, so the
+* differential output equals the offset at the OTA input. The inputs take no output common
+* mode at DC, because that positive loop has a second operating point with the input pair off.
+* The capacitors keep the hold-phase feedback factor near the loop crossover, and the
+* resistors settle each code within a few tens of nanoseconds.
+bfbp follow_n 0 v = v(vcm) + (v(outp) - v(outn))/2
+bfbn follow_p 0 v = v(vcm) + (v(outn) - v(outp))/2
+Rfbp follow_n inn 20k
 Cfbp outp inn 0.6p
 Cinn inn vcm 0.6p
-Rfbn outn inp 20k
+Rfbn follow_p inp 20k
 Cfbn outn inp 0.6p
 Cinp inp vcm 0.6p
 xsar_p outp heldp vdd vss vdd vss sar_load

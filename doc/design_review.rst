@@ -77,6 +77,76 @@ Serious findings
      - trim bench (OTA input) and trim_search (stage input), each saying
        which in its output.
 
+Cold-corner review
+------------------
+
+The first cut failed every transistor row at ss, -40 C, 1.62 V. Its
+operating point was read at that corner, the common-mode control was
+changed, and the changed plan was reviewed again in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first-stage common-mode loop had a pfet_01v8 tail, which needs
+       1.87 V of stack at ss_cold. Its tail left saturation by 215 mV, x1
+       rose to 1.36 V and the outputs fell to 0.25 V.
+     - serious
+     - No pfet_01v8 sits in either loop's stack: the second-stage loads
+       and every loop load are pfet_01v8_lvt, the error amplifier is an
+       nfet_01v8_lvt pair on a vbn tail. Every saturated device keeps
+       50 mV or more of Vds - max(Vdsat, 4kT/q) at ss_cold and ss_hot.
+     - openloop bench, headroom_mv with the device named, at every
+       corner; every row at ss_cold.
+   * - A passive loop on the first stage passes every replica error to
+       x1, because a sink carries a difference of currents.
+     - serious
+     - The first-stage loop keeps gain. A fixed current copied from the
+       folding source and the tail carries most of the cmn diode's
+       current, and an error amplifier adds the difference of its two
+       sides, so it only trims. Its pairs are 8 um2 a side for about
+       3 mV sigma. The planned switched-capacitor level shift was
+       dropped, see the design-failure note on the level shift.
+     - loop bench (cm_first_pm_deg); startup bench (x1cm_error_mv);
+       make seeds-startup-loop over the ten seeds.
+   * - A replica reference at other drain voltages or another ratio
+       leaves a fixed output common-mode error (+33.7 mV at ff_hot).
+     - serious
+     - vref2 is the gate of a half-circuit replica, one finger of the
+       load over one finger of the driver, whose common drain a static
+       loop with a Miller capacitor holds at vcm.
+     - startup row at every corner (vocm_error_mv beside settle_us).
+   * - The CMFB switches (W 0.42 and 0.84 um, L 0.15 um) were 2.45 MOhm
+       at 0.9 V at ss_cold.
+     - serious
+     - Every output CMFB switch is a transmission gate of
+       nfet_01v8_lvt (0.42 um) and pfet_01v8_lvt (1 um), both L = 0.35 um.
+     - tests/tgate_ron.sp, the CMFB gate's time constant with 114 fF
+       under 5 ns; startup row at ss_cold.
+   * - The trim step follows neither process nor temperature (0.650 mV at
+       ff_hot), because the unit current comes from the bias.
+     - serious
+     - Unit current from a replica of the input pair, each unit its own
+       device mirrored from a reference of the same length.
+     - Open: the replica reference is designed but not yet in the core
+       (signoff/pending, trim_replica); trim_step and trim_span rows.
+   * - The trim replica's drive has a narrow window, and its noise reaches
+       the input in proportion to the trimmed offset.
+     - serious
+     - Drive near 40 mV, replica pair for 3 mV sigma, gate line filtered.
+     - noise bench at codes 0, 32 and 63, worst reported; the replica
+       itself is open with the previous row.
+   * - The tests ran on other models than the benches (ngbehavior=hsa
+       missing from tests/run_deck.sh).
+     - serious
+     - tests/run_deck.sh writes a .spiceinit with ngbehavior=hsa into each
+       run folder and fails when ngspice does not confirm it.
+     - tgate_ron at ss_cold and tt rerun through it (doc/sizing/switches.md).
+
 Minor findings
 --------------
 

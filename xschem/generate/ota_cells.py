@@ -154,13 +154,40 @@ s.mos('nl','M_rst2n','outp','rst','outn','vss',10,0.15,nf=2)
 s.mos('p','M_rst2p','outp','rstb','outn','vdd',20,0.15,nf=4)
 s.newrow()
 # trim DAC
+# drive divider, 0.9 V / 22
+nets = ['vcm', 'tdrive'] + [f'tdiv{i}' for i in range(2, 22)] + ['vss']
+for i in range(22):
+    s.res(f'R_tdiv{i}', nets[i], nets[i + 1], 'vss', 0.35, 62)
+# input pair replica
+s.mos('n', 'M_treptail', 'trep_s', 'vbn', 'vss', 'vss', 45, 2, nf=5)
+s.mos('nl', 'M_trepa', 'trep_a', 'vcm', 'trep_s', 'vss', 10, 1, nf=2)
+s.mos('nl', 'M_trepb', 'trep_b', 'tdrive', 'trep_s', 'vss', 10, 1, nf=2)
+# replica sources
+s.mos('n', 'M_trepbiasn', 'trep_g', 'vbn', 'vss', 'vss', 9, 2)
+s.mos('pl', 'M_trepbias', 'trep_g', 'trep_g', 'vdd', 'vdd', 20, 4, nf=4)
+s.mos('pl', 'M_trepsrca', 'trep_a', 'trep_g', 'vdd', 'vdd', 80, 4, nf=16)
+s.mos('pl', 'M_trepsrcb', 'trep_b', 'trep_g', 'vdd', 'vdd', 80, 4, nf=16)
+# fold devices and subtraction
+s.mos('pl', 'M_trepcasa', 'trep_k', 'vbpc', 'trep_a', 'vdd', 20, 0.5, nf=4)
+s.mos('pl', 'M_trepcasb', 'tref', 'vbpc', 'trep_b', 'vdd', 40, 0.5, nf=8)
+s.mos('n', 'M_trepmira', 'trep_k', 'trep_k', 'vss', 'vss', 32, 8, nf=8)
+s.mos('n', 'M_trepmirb', 'tref', 'trep_k', 'vss', 'vss', 32, 8, nf=8)
+# reference
+s.mos('nl', 'M_trefcas', 'tref', 'tref', 'trefd', 'vss', 164, 0.5, nf=41)
+for i in range(82):
+    s.mos('n', f'M_tref{i}', 'trefd', 'tref', 'vss', 'vss', 0.5, 8)
+# gate filter
+s.res('R_tfilt', 'tref', 'tgate', 'vss', 0.35, 100)
+s.mim('C_tfilt', 'tgate', 'vss', 31.5, 31.5)
+# bits
 for k in range(6):
-    s.mos('p',f'M_tinvp{k}',f'trimb{k}',f'trim{k}','vdd','vdd',0.84,0.15)
-    s.mos('n',f'M_tinvn{k}',f'trimb{k}',f'trim{k}','vss','vss',0.42,0.15)
+    s.mos('p', f'M_tinvp{k}', f'trimb{k}', f'trim{k}', 'vdd', 'vdd', 0.84, 0.15)
+    s.mos('n', f'M_tinvn{k}', f'trimb{k}', f'trim{k}', 'vss', 'vss', 0.42, 0.15)
     for i in range(2 ** k):
-        s.mos('n',f'M_unit{k}_{i}',f'tu{k}','vbn','vss','vss',P['wu'],P['lu'])
-    s.mos('n',f'M_stra{k}','fa',f'trim{k}',f'tu{k}','vss',0.42,0.15)
-    s.mos('n',f'M_strb{k}','fb',f'trimb{k}',f'tu{k}','vss',0.42,0.15)
+        s.mos('n', f'M_unit{k}_{i}', f'tu{k}', 'tgate', 'vss', 'vss', 0.5, 8)
+    s.mos('nl', f'M_tcas{k}', f'tw{k}', 'tgate', f'tu{k}', 'vss', 2 * 2 ** k, 0.5, nf=max(1, 2 ** (k + 1) // 4))
+    s.mos('n', f'M_stra{k}', 'fa', f'trim{k}', f'tw{k}', 'vss', 0.42, 0.15)
+    s.mos('n', f'M_strb{k}', 'fb', f'trimb{k}', f'tw{k}', 'vss', 0.42, 0.15)
 s.newrow()
 # wire estimates
 for n in ('x1p','x1n','sa','sb','fa','fb'):
