@@ -58,9 +58,9 @@ xsarn outn heldn sar_trk sar_trkb vdd 0 sar_load
 * 100 MOhm path is noiseless and open at 100 kHz and above for 0.2 pF or more on the
 * node, so only the operating point sees it. It still holds the node against the leakage
 * that gmin puts on its switch junctions.
-.subckt cm_hold a b node top bottom
+.subckt cm_hold a b node top bottom r=1e8
 bhold level 0 v = (v(a) + v(b))/2 + v(top) - v(bottom)
-rhold level node 1e8 noisy=0
+rhold level node {r} noisy=0
 .ends cm_hold
 
 * SUMMING-NODE HOLD

@@ -28,13 +28,14 @@ xsar_p outp heldp vdd vss vdd vss sar_load
 xsar_n outn heldn vdd vss vdd vss sar_load
 
 * COMMON-MODE HOLD
-xhold_out outp outn xota.vctl xota.vref2 vcm cm_hold
+* A DC sweep only, so the hold may be stiff, which spares the solver its gmin stepping.
+xhold_out outp outn xota.vctl xota.vref2 vcm cm_hold r=1
 
 * The operating point has a second solution with x1 near vdd and the outputs low, so the
 * solver is started near the intended one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xota.x1p)=0.75 v(xota.x1n)=0.75
 
-.save v(outp) v(outn) v(xota.vctl) v(inp) v(inn) @m.xota.xm_loada.msky130_fd_pr__pfet_01v8[vds] @m.xota.xm_loada.msky130_fd_pr__pfet_01v8[vdsat] @m.xota.xm_drva.msky130_fd_pr__nfet_01v8[vds] @m.xota.xm_drva.msky130_fd_pr__nfet_01v8[vdsat] @m.xota.xm_loadb.msky130_fd_pr__pfet_01v8[vds] @m.xota.xm_loadb.msky130_fd_pr__pfet_01v8[vdsat] @m.xota.xm_drvb.msky130_fd_pr__nfet_01v8[vds] @m.xota.xm_drvb.msky130_fd_pr__nfet_01v8[vdsat]
+.save v(outp) v(outn) v(xota.vctl) v(inp) v(inn) @m.xota.xm_loada.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota.xm_loada.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xota.xm_drva.msky130_fd_pr__nfet_01v8[vds] @m.xota.xm_drva.msky130_fd_pr__nfet_01v8[vdsat] @m.xota.xm_loadb.msky130_fd_pr__pfet_01v8[vds] @m.xota.xm_loadb.msky130_fd_pr__pfet_01v8[vdsat] @m.xota.xm_drvb.msky130_fd_pr__nfet_01v8[vds] @m.xota.xm_drvb.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -64,8 +65,8 @@ echo "gain_db = $&gain_db"
 echo "gain_mid_db = $&gain_mid_db"
 
 * SATURATION MARGINS AT THE SWING ENDS
-meas dc vdsp_top find @m.xota.xm_loada.msky130_fd_pr__pfet_01v8[vds] when vod=1
-meas dc vdsatp_top find @m.xota.xm_loada.msky130_fd_pr__pfet_01v8[vdsat] when vod=1
+meas dc vdsp_top find @m.xota.xm_loada.msky130_fd_pr__pfet_01v8_lvt[vds] when vod=1
+meas dc vdsatp_top find @m.xota.xm_loada.msky130_fd_pr__pfet_01v8_lvt[vdsat] when vod=1
 meas dc vdsn_bot find @m.xota.xm_drva.msky130_fd_pr__nfet_01v8[vds] when vod=-1
 meas dc vdsatn_bot find @m.xota.xm_drva.msky130_fd_pr__nfet_01v8[vdsat] when vod=-1
 let outcm = (v(outp)+v(outn))/2

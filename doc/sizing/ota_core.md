@@ -18,8 +18,8 @@ pfet_01v8 needs about 1.15 V of gate drive for moderate inversion at tt, so the 
 
 | Device | Size | Current at tt |
 |---|---|---|
-| driver, nfet_01v8 | W = 38 um, L = 0.5 um, 4 fingers | 196 uA |
-| load, pfet_01v8 | W = 86 um, L = 0.5 um, 8 fingers | 196 uA |
+| driver, nfet_01v8 | W = 38 um, L = 0.5 um, 8 fingers | 196 uA |
+| load, pfet_01v8_lvt | W = 86 um, L = 0.5 um, 8 fingers | 196 uA |
 | Ahuja capacitor, cap_mim_m3_1 | 31.5 um x 31.5 um | 2.0 pF |
 | x1 load, cap_mim_m3_1 to vss | 24 um x 24 um | 1.17 pF |
 | output load, cap_mim_m3_1 to vss | 24 um x 24 um | 1.17 pF |
@@ -54,17 +54,32 @@ Half a holds M_inp (gate inp), fold node fa, x1p, sa and outp. x1p is the gate o
 
 ## Common-mode loops
 
-The output CM loop is a switched-capacitor CMFB. Sense capacitors of 200 fF (9.85 um square) connect outp and outn to the load gates (vctl). Switched capacitors of 100 fF (6.9 um square) are charged between vref2 and VCM on cm1 and placed between the outputs and vctl on cm2. vref2 comes from a replica PMOS (W = 1.4 um, L = 0.5 um) carrying 4.6 uA from a vbn-gated sink, sized so that the load carries the driver current at an output common mode of 0.9 V.
+The loads are pfet_01v8_lvt, because at ss, -40 C and 1.62 V a pfet_01v8 load would need vctl near 0.4 V, below the range of any amplifier that can set vref2. With lvt loads vctl sits at 0.80 V there and at 1.6 V at ff_hot.
 
-The first-stage CM loop senses x1p and x1n with two pfet_01v8_lvt pairs (W = 10 um, L = 1 um) against vref1, the gate voltage of a replica driver (W = 1.45 um, L = 0.5 um) fed with about 5 uA from vbp (W = 1.23 um). Each pair has a 10 uA tail from vbp (W = 2.47 um). The sum of the two reference-side currents feeds a diode (W = 5.45 um, L = 3 um) that mirrors into each sink, and the other side feeds an equal diode. Each diode sits on 15.4 kOhm of res_high_po (W = 1 um, L = 47.4 um), which is the sink degeneration scaled by the width ratio of 4.77.
+The output loop is a passive switched-capacitor CMFB. Sense capacitors of 0.2 pF (9.85 um square) connect outp and outn to vctl, and a 28 um square capacitor ties vctl to vdd to slow the loop for phase margin. Switched capacitors of 0.1 pF (6.9 um square) are charged between vref2 and vcm on cm1 and placed between vctl and the outputs on cm2. Its switches are transmission gates of nfet_01v8_lvt (W = 0.42 um) and pfet_01v8_lvt (W = 1 um), both L = 0.35 um (doc/sizing/switches.md).
 
-The degeneration is kept at 3.2 kOhm, because with 4.3 kOhm the operating point of the loop testbench stops with the outputs at 1.3 V (doc/failures/ota_hold_noise.md).
+vref2 is the gate of a half-circuit replica: one finger of the load (W = 10.75 um) over one finger of the driver (W = 4.75 um) with its gate at vref1, a ratio of 1/8. A static loop holds the replica's common drain r2d at vcm. It is an nfet_01v8_lvt pair (W = 8 um, L = 1 um, for about 3 mV sigma) on a 4.5 um vbn tail with pfet_01v8_lvt mirror loads (W = 2 um, L = 1 um), whose output is vref2, compensated by a 10 um square Miller capacitor from r2d to vref2. The load then carries the driver's current exactly when the output sits at vcm and x1 at vref1.
 
-We rejected a sink split into a fixed part from vbn and a small controlled part. With a ratio of two the loop transconductance was about 0.1 mS, so the few microamps of mismatch between the PMOS sources and the tail moved x1 by 30 to 85 mV and the second-stage current by a factor of two. The fully controlled sink holds x1 within 2 mV of vref1 at tt.
+vref1 is the gate of a diode-connected driver replica (W = 1.45 um, L = 0.5 um) fed from vbp by a pfet_01v8 of W = 1.85 um, L = 1 um, so it runs at the drivers' current density.
+
+The first-stage loop is continuous-time. Its error amplifier has two nfet_01v8_lvt devices (W = 4 um, L = 1 um) on side a with gates at x1p and x1n, and two on side b with gates at vref1, on a 4.5 um vbn tail (about 4.5 uA). The x1 level (0.70 to 0.82 V over the corners) leaves the tail 70 mV or more of headroom, so no level shift is needed (doc/failures/ota_level_shift_kicks.md). The sides' pfet_01v8_lvt diodes (W = 4 um, L = 2 um) are mirrored into cmn, side a pushing and side b pulling through an NMOS mirror (W = 4 um, L = 4 um), so the amplifier adds the difference of its sides. The bulk of cmn's current is fixed: a pfet_01v8 copy of the folding source (W = 6.7 um, L = 2 um) less an nfet_01v8 copy of half the tail (W = 5.3 um, L = 2 um). cmn is a diode (W = 2.8 um, L = 3 um) on 85 um of res_high_po, 1/9.3 of a sink with its degeneration. The error amplifier therefore only trims the difference between the fixed current and what the sinks need (doc/failures/ota_first_loop_fixed_current.md).
+
+The sinks were once split into a fixed part and a controlled part (doc/failures/ota_first_stage_cm_error.md). That loop had too little transconductance. The present loop has the amplifier's full transconductance on the residual only.
+
+## Headroom
+
+The cascode levels come from bias (vbnc diode W = 0.6 um, vbpc diode W = 1.8 um, doc/sizing/bias.md). The least margin |Vds| - max(|Vdsat|, 4kT/q) at the operating point, from a DC operating point of the core with its loops held (the openloop bench prints the same as headroom_mv):
+
+| Corner | Least margin | Device |
+|---|---|---|
+| tt | 89 mV | sinks |
+| ss_cold | 82 mV | folding sources |
+| ss_hot | 73 mV | NMOS cascodes |
+| ff_hot | 98 mV | NMOS cascodes |
 
 ## Trim DAC
 
-Each bit has 2^k unit sinks (nfet_01v8, W = 0.5 um, L = 6.9 um, gate on vbn) and a pair of steering switches to fa (bit high) or fb (bit low). The inverters for the complements are inside the cell. Drawing current from fa acts like a positive voltage at inp, so a higher code makes v(outp) - v(outn) more positive. The unit is about gm1 x 0.488 mV / 2 = 166 nA. L = 6.4 um gave 0.521 mV average step and L = 6.8 um a largest step of 0.5003 mV at tt, so L is 6.9 um.
+The trim DAC takes its unit current from a replica of the input pair (doc/sizing/trim_dac.md). Drawing current from fa acts like a positive voltage at inp, so a higher code makes v(outp) - v(outn) more positive.
 
 ## Reset and wire estimates
 
