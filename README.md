@@ -1,6 +1,6 @@
 # enamel-track sample-and-gain stage
 
-A fully differential switched-capacitor sample-and-gain stage with a gain of two, designed at transistor level on SKY130. It drives a 10-bit SAR converter at 5 MS/s. The amplifier is a two-stage OTA with a folded-cascode first stage, a common-source second stage and Ahuja compensation, and its offset is cancelled at every power-up by a 6-bit trim DAC that a successive-approximation calibration sets through a StrongARM comparator.
+A fully differential switched-capacitor sample-and-gain stage with a gain of two, designed at transistor level on SKY130. It drives a 10-bit SAR converter at 5 MS/s. The amplifier is a two-stage OTA with a folded-cascode first stage, a common-source second stage and Ahuja compensation, and its offset is cancelled at every power-up by a 6-bit trim DAC that a successive-approximation calibration sets through a StrongARM comparator. The trim DAC's unit current comes from a replica of the input pair, so the step follows the pair's gm over process and temperature.
 
 ```
           p1                     p2
@@ -37,35 +37,20 @@ A higher trim code makes v(outp) - v(outn) more positive. sg_cal keeps a trial b
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet) with estimated wire loads, in one whole run of `signoff run signoff/sample_gain.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. A row marked open stands in signoff/pending with its reason.
+The common-mode control was reworked for ss_cold (a passive output loop on a half-circuit replica, a continuous-time first-stage error amplifier, pfet_01v8_lvt loads) and the trim DAC now takes its unit current from a replica of the input pair. A whole run of `signoff run signoff/sample_gain.toml` on this design was started and stopped after the loop, settling and noise benches, because the open-loop DC sweep needs gmin stepping at every point and takes about 17 minutes a corner. The figures below are schematic, from those benches of that run, and from `signoff sim signoff/sample_gain.toml trim --corner CORNER`. Rows with no figure were not rerun on this design. A row marked open stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical, settled error | 0.25 % FS | 0.037 | | | | met |
-| function, settled error | 0.25 % FS | 0.037 | 18.3 | 0.045 | 0.065 | open (ss_cold) |
-| power | 4.5 mW | 1.26 | | | | met |
-| dc_gain, least over the swing | 70 dB | 93.2 | 9.9 | 74.6 | 91.6 | open (ss_cold) |
-| phase_margin | 60 deg | 90.3 | no value | 85.0 | 85.5 | open (ss_cold) |
-| cm_phase_margin | 45 deg | 66.7 | no value | 70.4 | 76.3 (bound) | open (ss_cold) |
-| settling, error at 90 ns | 0.05 % | 0.0095 | 7.2 | 0.020 | 0.0005 | open (ss_cold) |
-| noise, estimate | 400 uVrms | 292 | no value | 313 | 358 | open (ss_cold) |
-| offset after calibration | ±1.5 mV | -0.90 to 0.30 | -7.3 to 10.7 | -1.05 to 0.54 | -0.96 to 0.41 | open (ss_cold) |
-| offset_before_trim (stretch) | none | -5.9 to 5.0 | -1.1 to 1.3 | -6.0 to 4.9 | -6.1 to 5.1 | printed |
-| calibration_cycles | 64 cycles | 33 | 33 | 33 | 33 | met |
-| calibration_result (own row, 2 samples at tt) | ±0.9 mV | -0.59, -0.29 | | | | met |
-| trim_span | 15 mV | 15.45 | 6.1 | 15.36 | 20.3 | open (ss_cold) |
-| trim_step | 0.5 mV | 0.494 | 0.196 | 0.491 | 0.650 | open (ff_hot) |
-| startup, output common mode at 5 us | 25 mV | 1.8 | 650 | 3.5 | 33.7 | open (ss_cold, ff_hot) |
-| model_agreement, model_sndr | | | | | | open, no model yet |
-| logic_bench, logic_reset | | | | | | open, no bench around the model yet |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | open, no flow yet |
-| area (stretch) | | | | | | not drawn yet |
+| phase_margin | 60 deg | 92.5 | 91.8 | 93.0 | 92.3 | met |
+| cm_phase_margin (smaller of both loops) | 45 deg | 53.9 | 52.7 | 57.9 | 54.6 | met |
+| settling, error at 90 ns | 0.05 % | 0.0020 | 0.026 | 0.078 | 0.0021 | open (ss_hot) |
+| noise, estimate | 400 uVrms | 297 | 253 | 330 | 376 | met |
+| trim_span | 15 mV | 15.41 | 15.20 | 15.50 | 15.58 | met |
+| trim_step | 0.5 mV | 0.491 | 0.486 | 0.494 | 0.496 | met |
+| dc_gain, function, power, startup, offset, calibration | | | | | | not rerun on this design |
+| model, logic bench, flow, area | | | | | | open, not built yet |
 
-At ss_cold the output common mode settles near 0.25 V with the CMFB control node below ground, so the second-stage loads run out of range and every transistor row fails there. That corner, the trim reference that tracks gm/Id and the drawn core come next.
-
-The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term (170 uVrms at tt, with the capacitors of the netlist at the corner) plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz (238 uVrms at tt).
-
-Two faults are planted. A calibration logic that keeps every trial bit is caught by calibration_result (14 and 17 mV). Ahuja capacitors crossed to the other half move pm_deg to -66 deg at tt, but the fault can't count while phase_margin fails at ss_cold.
+The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz, at trim codes 0, 32 and 63, the worst reported.
 
 ## Sign-off
 
@@ -101,19 +86,17 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 ## CPU time
 
-One run of each bench at tt, measured with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1` on this machine, against the estimates of the plan. The whole of CI (`.ci/run` on a clean clone: the tests and `signoff run`) took 70 CPU-minutes and 12.3 minutes on 8 cores, inside the 120 CPU-minutes that the plan allows, so about 50 minutes to spare and about 35 minutes of wall time on 2 cores.
+The per-bench times below were measured on the first cut with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1`. They are not remeasured on the present design, whose open-loop bench takes about 17 minutes a corner (signoff/pending, openloop_runtime).
 
-| Bench | Runs in CI | CPU of one run | CPU in CI | Plan's estimate of one run |
-|---|---|---|---|---|
-| openloop | 4 | 164 s | 10.9 min | 20 s |
-| loop | 4, and 4 for a planted fault | 8 s | 1.1 min | 20 s |
-| settling | 4 | 58 s | 3.9 min | 1.5 min |
-| noise | 4 | 4 s | 0.3 min | 20 s |
-| trim | 4 | 6 s | 0.4 min | 20 s |
-| trim_search | 40 | 55 s | 36.7 min | 1 min |
-| calibration | 4, 2 mismatch samples at tt, 2 for a planted fault | 96 s | 12.8 min | 3 min |
-| function | 4 | 30 s | 2.0 min | 1.5 min |
-| startup | 4 | 29 s | 1.9 min | 1.5 min |
-| tests (`make test`) | 1 | | 1.3 min | |
+| Bench | Runs in CI | CPU of one run (first cut) |
+|---|---|---|
+| openloop | 4 | 164 s |
+| loop | 4, and 4 for a planted fault | 8 s |
+| settling | 4 | 58 s |
+| noise | 4 | 4 s |
+| trim | 4 | 6 s |
+| trim_search | 40 | 55 s |
+| calibration | 4, 2 mismatch samples at tt, 2 for a planted fault | 96 s |
+| function | 4 | 30 s |
+| startup | 4 | 29 s |
 
-openloop costs most for its size because it settles the common-mode loops with a 5 us transient at reltol = 1e-4 before its DC sweep.
