@@ -42,16 +42,18 @@ set num_threads=1
 set altshow
 
 * FIND THE OFFSET
-dc Vdiff -10m 10m 20u
+* Each point of a sweep needs gmin stepping under the simulator's hsa mode, because of the
+* static loop that sets vref2, so the sweeps keep to about 700 points.
+dc Vdiff -3m 3m 60u
 let vod = v(outp)-v(outn)
 meas dc vos when vod=0
 let vos_uv = vos*1e6
 echo "vos_uv = $&vos_uv"
-let lo = vos - 400u
-let hi = vos + 400u
+let lo = vos - 300u
+let hi = vos + 300u
 
 * FINE SWEEP
-dc Vdiff $&lo $&hi 0.5u
+dc Vdiff $&lo $&hi 1u
 let vod = v(outp)-v(outn)
 let vid = v(inp)-v(inn)
 let gain = deriv(vod)/deriv(vid)
