@@ -20,13 +20,13 @@ pfet_01v8 needs about 1.15 V of gate drive for moderate inversion at tt, so the 
 |---|---|---|
 | driver, nfet_01v8 | W = 38 um, L = 0.5 um, 8 fingers | 196 uA |
 | load, pfet_01v8_lvt | W = 86 um, L = 0.5 um, 8 fingers | 196 uA |
-| Ahuja capacitor, cap_mim_m3_1 | 31.5 um x 31.5 um | 2.0 pF |
+| Ahuja capacitor, cap_mim_m3_1 | 30 um x 30 um | 1.8 pF |
 | x1 load, cap_mim_m3_1 to vss | 24 um x 24 um | 1.17 pF |
 | output load, cap_mim_m3_1 to vss | 24 um x 24 um | 1.17 pF |
 
 The cap_mim_m3_1 model gives 206 fF for a 10 um square and 1.166 pF for a 24 um square at tt, that is about 2.0 fF/um² plus 0.15 fF/um of perimeter. The Ahuja capacitor goes from each output to the source of the NMOS cascode in the same half (outp to sa, outn to sb). Current pushed into sa lowers the current that the cascode draws from x1p by the same amount, so the capacitor acts like a Miller capacitor from outp to x1p. Raising inp lowers x1p and raises outp, so this is the polarity with negative feedback. Crossed to sb it would give positive feedback.
 
-With gm1 = 0.64 mS and Cc = 2.0 pF the OTA GBW is about 51 MHz, and the loop crosses over at 22.5 MHz with the hold-phase feedback factor of 0.43. Cc is above the 1.2 pF of the budget because the flat part of the hold-phase noise scales with 1/Cc, and the settling error at 90 ns stays at 0.0095% (tt) and 0.020% (ss_hot).
+With gm1 = 0.64 mS and Cc = 1.8 pF the OTA GBW is about 57 MHz. Cc is above the 1.2 pF of the budget because the flat part of the hold-phase noise scales with 1/Cc. The error at 90 ns sits on the tail of a slightly underdamped step, so it moves by a factor of four between neighbouring sizes: with 2.0 pF it was 0.078% at ss_hot, with 1.8 pF 0.021% (doc/failures/ota_settling_cc.md). The whole run's figures are in the README.
 
 The capacitors at x1 and at the outputs lower the natural frequency of the Ahuja local loop (driver, output, Cc, cascode, x1) from about 400 MHz to below gm/Cc of the cascode, where the Ahuja path still leads in phase and damps it. Without them the hold-phase noise peaked between 300 MHz and 1 GHz.
 
