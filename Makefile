@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test signoff check stage seeds-startup-loop seeds-trim clean
+.PHONY: all netlists rtl test signoff check stage seeds-startup-loop seeds-trim crossings clean
 
 all: netlists rtl
 
@@ -47,6 +47,11 @@ seeds-startup-loop: all
 
 seeds-trim: all
 	$(SPREAD) --out $(or $(SEED_OUT),doc/seeds/trim.md) trim:step_max_mv,span_mv
+
+# CROSSINGS
+# Outside CI, like the spreads above. CROSSINGS_RUNS moves signoff's run folders.
+crossings: all
+	python3 runs/crossings.py --out doc/crossings.md --runs $(or $(CROSSINGS_RUNS),build/crossings)
 
 clean:
 	rm -rf build

@@ -37,18 +37,36 @@ A higher trim code makes v(outp) - v(outn) more positive. sg_cal keeps a trial b
 
 ## Results
 
-The common-mode control was reworked for ss_cold (a passive output loop on a half-circuit replica, a continuous-time first-stage error amplifier, pfet_01v8_lvt loads) and the trim DAC now takes its unit current from a replica of the input pair. A whole run of `signoff run signoff/sample_gain.toml` on this design was started and stopped after the loop, settling and noise benches, because the open-loop DC sweep needs gmin stepping at every point and takes about 17 minutes a corner. The figures below are schematic, from those benches of that run, and from `signoff sim signoff/sample_gain.toml trim --corner CORNER`. Rows with no figure were not rerun on this design. A row marked open stands in signoff/pending with its reason.
+Every figure below comes from the schematics (no block is drawn yet) with estimated wire loads, in one whole run of `signoff run signoff/sample_gain.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. headroom is printed by the openloop bench and is no row of the specification. A row marked open stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| phase_margin | 60 deg | 92.5 | 91.8 | 93.0 | 92.3 | met |
-| cm_phase_margin (smaller of both loops) | 45 deg | 53.9 | 52.7 | 57.9 | 54.6 | met |
-| settling, error at 90 ns | 0.05 % | 0.0020 | 0.026 | 0.078 | 0.0021 | open (ss_hot) |
-| noise, estimate | 400 uVrms | 297 | 253 | 330 | 376 | met |
+| function_typical, settled error | 0.25 % FS | 0.045 | | | | met |
+| function, settled error | 0.25 % FS | 0.045 | 0.090 | 0.055 | 0.054 | met |
+| power | 4.5 mW | 1.70 | | | | met |
+| dc_gain, least over the swing | 70 dB | 83.1 | 78.4 | 71.0 | 83.6 | met |
+| phase_margin | 60 deg | 90.8 | 90.0 | 91.3 | 90.6 | met |
+| cm_phase_margin, smaller of both loops | 45 deg | 51.9 | 50.7 | 56.4 | 52.6 | met |
+| settling, error at 90 ns | 0.05 % | 0.0012 | 0.0075 | 0.019 | 0.0038 | met |
+| noise, estimate | 400 uVrms | 301 | 256 | 335 | 381 | met |
+| offset after calibration, worst bound | ±1.5 mV | 0.44 | -0.98 | 0.45 | 0.27 | met |
+| offset_before_trim (stretch), worst bound | none | -7.36 | 6.44 | 6.55 | 6.82 | printed |
+| calibration_cycles | 64 cycles | 33 | 33 | 33 | 33 | met |
+| calibration_result (own row, 2 samples at tt) | ±0.9 mV | -0.33, -0.36 | | | | met |
 | trim_span | 15 mV | 15.41 | 15.20 | 15.50 | 15.58 | met |
 | trim_step | 0.5 mV | 0.491 | 0.486 | 0.494 | 0.496 | met |
-| dc_gain, function, power, startup, offset, calibration | | | | | | not rerun on this design |
-| model, logic bench, flow, area | | | | | | open, not built yet |
+| startup, output common mode at 5 us | 25 mV | 13.3 | 2.1 | 9.3 | 19.2 | met |
+| headroom at the operating point (openloop bench) | 50 mV at ss_cold and ss_hot | 69.5 | 68.5 | 71.5 | 78.5 | printed |
+| model_agreement, model_sndr | | | | | | open, no model yet |
+| logic_bench, logic_reset | | | | | | open, no bench around the model yet |
+| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | open, no flow yet |
+| area (stretch) | | | | | | not drawn yet |
+
+Both planted faults are caught in that run. Ahuja capacitors crossed to the other half fail phase_margin, and a calibration logic that keeps every trial bit fails calibration_result.
+
+The startup error is the static error of both loops plus the switches' charge injection. The output loop is not yet within 5 mV at 5 us at tt, ss_hot and ff_hot (settle_us prints 5.199, its "not settled" value), so the 25 mV row holds with 6 mV of margin at ff_hot.
+
+The least headroom over the ±1 V output swing is below zero at ss_hot, where the load of the high output has 0.22 V across it at 1.62 V. That is expected by the budget, and the gain row, which is taken over the whole swing, is still met there (71.0 dB).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz, at trim codes 0, 32 and 63, the worst reported.
 
@@ -76,7 +94,7 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells as xschem schematics (ota_core, bias, clkgen, tgate_in, tgate_fb, sw_vcm, strongarm), and the scripts that type them out |
+| xschem | leaf cells as xschem schematics (ota_core, bias, clkgen, tgate_in, tgate_fb, sw_vcm, strongarm); clkgen and strongarm are still typed out by the scripts in xschem/generate |
 | spice | sample_gain, the stage, as hand-written SPICE |
 | rtl | sg_cal, the calibration logic, and its d_cosim wrapper |
 | benches | the sign-off benches, one per figure |
@@ -86,7 +104,7 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 ## CPU time
 
-The per-bench times below were measured on the first cut with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1`. They are not remeasured on the present design, whose open-loop bench takes about 17 minutes a corner (signoff/pending, openloop_runtime).
+The per-bench times below were measured on the first cut with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1`. They are not remeasured on the present design, except openloop, which now takes 140 s at tt. Every point of its DC sweeps needs gmin stepping under the simulator's hsa mode because of the static loop that sets vref2, so its sweeps were shortened to about 700 points. The whole run of the Results section took 29 minutes of wall time on 8 cores that other simulations shared.
 
 | Bench | Runs in CI | CPU of one run (first cut) |
 |---|---|---|

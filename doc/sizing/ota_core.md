@@ -34,19 +34,21 @@ The capacitors at x1 and at the outputs lower the natural frequency of the Ahuja
 
 The loop testbench closes the OTA with the hold-phase network of the stage (Cs and Cf of three 10 um cap_mim_m3_1 units, feedback gate, SAR load, comparator and wire estimates). The differential loop gain comes from a Middlebrook double injection at the OTA inputs. The common-mode loops close inside the cell, so their margins come from the undershoot after a charge step on vctl and on x1p and x1n, read as a second-order response.
 
-| Figure | tt | ff_hot | ss_hot |
-|---|---|---|---|
-| pm_deg | 90.3 | 85.7 | 85.1 |
-| gm_db | 29.4 | 29.1 | 31.3 |
-| ugf_mhz | 22.5 | 21.3 | 16.3 |
-| cm_out_pm_deg | 66.7 | 76.3 (no undershoot, lower bound) | 70.3 |
-| cm_first_pm_deg | 70.1 | 76.3 (no undershoot, lower bound) | 72.0 |
+The figures are from the loop bench in the whole run of the README (schematic).
 
-Above gm/Cc of the NMOS cascode the Ahuja path acts as a resistor from the output to x1, so the loop gain settles near beta x gm1 / gm of the cascode. With Cc = 1.2 pF and no capacitance at x1 this gave a shelf near -7 dB between 60 and 300 MHz with a lightly damped pair on it. With the present sizes the loop gain falls steadily through that band (-10.5 dB at 100 MHz, -16 dB at 160 MHz) and the phase crosses -180 degrees near 370 MHz.
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| pm_deg | 90.8 | 90.0 | 91.3 | 90.6 |
+| gm_db | 28.1 | 23.2 | 27.2 | 25.6 |
+| ugf_mhz | 24.3 | 24.7 | 18.2 | 23.5 |
+| cm_out_pm_deg | 51.9 | 50.7 | 56.4 | 52.6 |
+| cm_first_pm_deg | 67.4 | 66.9 | 68.5 | 67.8 |
+
+Above gm/Cc of the NMOS cascode the Ahuja path acts as a resistor from the output to x1, so the loop gain settles near beta x gm1 / gm of the cascode. With Cc = 1.2 pF and no capacitance at x1 this gave a shelf near -7 dB between 60 and 300 MHz with a lightly damped pair on it. With the first cut's sizes the loop gain fell steadily through that band (-10.5 dB at 100 MHz, -16 dB at 160 MHz) and the phase crosses -180 degrees near 370 MHz.
 
 The same path sets the noise above gm/Cc. There every noise current at x1 reaches the output as i/gm of the cascode, so a narrower or longer cascode, or a lower cascode current, raises the high-frequency noise.
 
-The output CM loop is slow and overdamped, because the output common mode is held by the Ahuja capacitors as well. With the first sizes the kick on x1 rang at about 250 MHz, which is the Ahuja local loop in common mode and not the first-stage CM loop itself.
+With the first sizes the kick on x1 rang at about 250 MHz, which is the Ahuja local loop in common mode and not the first-stage CM loop itself.
 
 ## Naming of the halves
 
@@ -68,14 +70,7 @@ The sinks were once split into a fixed part and a controlled part (doc/failures/
 
 ## Headroom
 
-The cascode levels come from bias (vbnc diode W = 0.6 um, vbpc diode W = 1.8 um, doc/sizing/bias.md). The least margin |Vds| - max(|Vdsat|, 4kT/q) at the operating point, from a DC operating point of the core with its loops held (the openloop bench prints the same as headroom_mv):
-
-| Corner | Least margin | Device |
-|---|---|---|
-| tt | 89 mV | sinks |
-| ss_cold | 82 mV | folding sources |
-| ss_hot | 73 mV | NMOS cascodes |
-| ff_hot | 98 mV | NMOS cascodes |
+The cascode levels come from bias (vbnc diode W = 0.6 um, vbpc diode W = 1.8 um, doc/sizing/bias.md). The openloop bench prints the least margin |Vds| - max(|Vdsat|, 4kT/q) of the saturated devices of ota_core and bias at the operating point. In the whole run of the README it is 69.5 mV at tt (a sink), 68.5 mV at ss_cold (a sink), 71.5 mV at ss_hot (a trim unit) and 78.5 mV at ff_hot (a trim reference unit).
 
 ## Trim DAC
 
