@@ -28,7 +28,7 @@ xsar_p outp heldp vdd vss vdd vss sar_load
 xsar_n outn heldn vdd vss vdd vss sar_load
 
 * COMMON-MODE HOLD
-* A DC sweep only, so the hold may be stiff, which spares the solver its gmin stepping.
+* Only DC analyses see this hold, so it is made stiff.
 xhold_out outp outn xota.vctl xota.vref2 vcm cm_hold r=1
 
 * The operating point has a second solution with x1 near vdd and the outputs low, so the

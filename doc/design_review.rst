@@ -48,11 +48,11 @@ Serious findings
      - serious
      - The DAC steers all 63 units (zero between codes 31 and 32). The
        window is split between corner spread, replica compression and
-       margin. The replica reference that tracks gm/Id is still open: the
-       first cut takes the unit current from the bias.
+       margin. The unit current comes from a replica of the input pair, so
+       the step follows gm/Id.
      - trim bench (trim_step, trim_span); the offset row's ten seeds at
-       four corners. Open: the replica reference and the trim spread
-       target over seeds.
+       four corners; make seeds-trim over the same seeds outside CI
+       (signoff/pending, seed_spreads, until its record is made).
    * - The slew is set by the first stage (I_tail/2Cc, 42 V/us), so a
        fault planted in the second-stage mirror would escape the settling
        row.
@@ -132,14 +132,16 @@ changed, and the changed plan was reviewed again in the same way.
      - serious
      - Unit current from a replica of the input pair, each unit its own
        device mirrored from a reference of the same length.
-     - Open: the replica reference is designed but not yet in the core
-       (signoff/pending, trim_replica); trim_step and trim_span rows.
+     - trim_step and trim_span rows at every corner; make seeds-trim over
+       the ten seeds outside CI.
    * - The trim replica's drive has a narrow window, and its noise reaches
        the input in proportion to the trimmed offset.
      - serious
-     - Drive near 40 mV, replica pair for 3 mV sigma, gate line filtered.
-     - noise bench at codes 0, 32 and 63, worst reported; the replica
-       itself is open with the previous row.
+     - Drive of 40.9 mV across one of 22 equal res_high_po units below
+       vcm, a replica of 10 um by 1 um a side (2.4 mV sigma), the units'
+       gate line filtered at about 440 kHz.
+     - noise bench at codes 0, 32 and 63, worst reported; the offset
+       row's ten seeds draw the replica's and each unit's mismatch.
    * - The tests ran on other models than the benches (ngbehavior=hsa
        missing from tests/run_deck.sh).
      - serious
@@ -170,8 +172,9 @@ Minor findings
      - openloop bench, least gain over the whole swing.
    * - A replica divider below 1 MOhm on vcm drops it through the bench's
        1 kOhm.
-     - The divider is 1 MOhm or more.
-     - Open: the replica reference is not built yet.
+     - The divider is 1.38 MOhm (1.11 MOhm at the low resistor corner).
+     - doc/sizing/trim_dac.md (vcm loading under 0.1%); every row's
+       bench runs with the bench's 1 kOhm vcm source.
    * - Resetting only the outputs leaves the first stage saturated between
        calibration trials.
      - The reset shorts both stages' outputs.

@@ -27,30 +27,32 @@ TESTS = {
 }
 BENCHES = ["loop", "trim", "function", *TESTS]
 
-# block, bench, figure, unit, row of the specification or the test's own limit
+# block, bench, figure, unit, scale from the printed value, and the row of the specification that judges it
+# A test deck's figures are judged by its own PASS line.
 FIGURES = [
-    ("ota_core and bias", "loop", "pm_deg", "deg", "phase_margin"),
-    ("ota_core and bias", "loop", "cm_pm_deg", "deg", "cm_phase_margin"),
-    ("ota_core and bias", "loop", "cm_out_pm_deg", "deg", None),
-    ("ota_core and bias", "loop", "cm_first_pm_deg", "deg", None),
-    ("ota_core and bias", "trim", "span_mv", "mV", "trim_span"),
-    ("ota_core and bias", "trim", "step_max_mv", "mV", "trim_step"),
-    ("whole stage", "function", "error_pct_fs", "% FS", "function"),
-    ("whole stage", "function", "power_mw", "mW", "power"),
-    ("switches", "tgate_ron", "ron_in_max", "Ohm", "at most 3000"),
-    ("switches", "tgate_ron", "ron_fb_max", "Ohm", "at most 1500"),
-    ("switches", "tgate_ron", "ron_vcm_max", "Ohm", "at most 1500"),
-    ("switches", "tgate_ron", "tau_cm", "s", "at most 5e-9"),
-    ("clkgen", "clkgen_phases", "nonoverlap_12", "s", "at least 2e-9"),
-    ("clkgen", "clkgen_phases", "nonoverlap_21", "s", "at least 2e-9"),
-    ("clkgen", "clkgen_phases", "nonoverlap_cal", "s", "at least 2e-9"),
-    ("clkgen", "clkgen_phases", "p1e_lead", "s", "0.5e-9 to 2.5e-9"),
-    ("clkgen", "clkgen_phases", "skew_max", "s", "at most 150e-12"),
-    ("clkgen", "clkgen_phases", "edge_max", "s", "at most 500e-12"),
-    ("clkgen", "clkgen_phases", "clkgen_idd", "A", None),
-    ("strongarm", "strongarm_decide", "decision_delay", "s", "at most 2e-9"),
-    ("strongarm", "strongarm_decide", "strongarm_idd", "A", None),
+    ("ota_core and bias", "loop", "pm_deg", "deg", 1, "phase_margin"),
+    ("ota_core and bias", "loop", "cm_pm_deg", "deg", 1, "cm_phase_margin"),
+    ("ota_core and bias", "loop", "cm_out_pm_deg", "deg", 1, None),
+    ("ota_core and bias", "loop", "cm_first_pm_deg", "deg", 1, None),
+    ("ota_core and bias", "trim", "span_mv", "mV", 1, "trim_span"),
+    ("ota_core and bias", "trim", "step_max_mv", "mV", 1, "trim_step"),
+    ("whole stage", "function", "error_pct_fs", "% FS", 1, "function"),
+    ("whole stage", "function", "power_mw", "mW", 1, "power"),
+    ("switches", "tgate_ron", "ron_in_max", "Ohm", 1, "test"),
+    ("switches", "tgate_ron", "ron_fb_max", "Ohm", 1, "test"),
+    ("switches", "tgate_ron", "ron_vcm_max", "Ohm", 1, "test"),
+    ("switches", "tgate_ron", "tau_cm", "ns", 1e9, "test"),
+    ("clkgen", "clkgen_phases", "nonoverlap_12", "ns", 1e9, "test"),
+    ("clkgen", "clkgen_phases", "nonoverlap_21", "ns", 1e9, "test"),
+    ("clkgen", "clkgen_phases", "nonoverlap_cal", "ns", 1e9, "test"),
+    ("clkgen", "clkgen_phases", "p1e_lead", "ns", 1e9, "test"),
+    ("clkgen", "clkgen_phases", "skew_max", "ps", 1e12, "test"),
+    ("clkgen", "clkgen_phases", "edge_max", "ps", 1e12, "test"),
+    ("clkgen", "clkgen_phases", "clkgen_idd", "uA", 1e6, None),
+    ("strongarm", "strongarm_decide", "decision_delay", "ns", 1e9, "test"),
+    ("strongarm", "strongarm_decide", "strongarm_idd", "uA", 1e6, None),
 ]
+TEST_BLOCKS = {"tgate_ron": "switches", "clkgen_phases": "clkgen", "strongarm_decide": "strongarm"}
 
 # Measures print "name = value", some with an "at = ..." tail.
 NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:[0-9.]+(?:e[-+]?[0-9]+)?|nan|inf))\b", re.I)
@@ -104,23 +106,11 @@ def test_results(text):
     return [match[2] for match in map(RESULT.match, text.splitlines()) if match]
 
 
-def own_limit(limit, value):
-    """The test deck's own bound, written as 'at most X', 'at least X' or 'X to Y'."""
-    words = limit.split()
-    if words[:2] == ["at", "most"]:
-        return value <= float(words[2])
-    if words[:2] == ["at", "least"]:
-        return value >= float(words[2])
-    if len(words) == 3 and words[1] == "to":
-        return float(words[0]) <= value <= float(words[2])
-    raise ValueError(f"unread limit {limit!r}")
-
-
 def simulate(config, crossing, runs):
-    out = runs / crossing["name"]
+    out = Path(runs) / crossing["name"]
     command = ["signoff", "sim", str(config), *BENCHES, "--corner", crossing["name"], "-j", "2", "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (runs / f"{crossing['name']}.log").write_text(done.stdout + done.stderr)
+    (ROOT / runs / f"{crossing['name']}.log").write_text(done.stdout + done.stderr)
     logs = {}
     for bench in BENCHES:
         log = ROOT / out / "spec" / bench / crossing["name"] / "run.log"
@@ -132,18 +122,17 @@ def judge(crossing, done, logs):
     """One cell per figure: value, and whether its limit holds. Anything unread is a failure."""
     rows = verdicts(done.stdout)
     cells, problems = {}, []
-    for block, bench, name, unit, limit in FIGURES:
+    for block, bench, name, unit, scale, limit in FIGURES:
         log = logs[bench]
         value = numbers(log).get(name) if log is not None else None
         if value is None or not math.isfinite(value):
             cells[bench, name] = "no figure"
             problems.append(f"{bench}.{name} at {crossing['name']}: no finite figure")
             continue
+        value *= scale
         shown = f"{value:.4g}"
-        if limit is None:
+        if limit in (None, "test"):
             cells[bench, name] = shown
-        elif bench in TESTS:
-            cells[bench, name] = f"{shown} ({'met' if own_limit(limit, value) else 'MISSED'})"
         elif limit in rows:
             status = rows[limit][0]
             cells[bench, name] = f"{shown} ({'met' if status.startswith('met') else status.upper()})"
@@ -163,11 +152,13 @@ def judge(crossing, done, logs):
 def rule_of(limit, limits):
     if limit is None:
         return "reported"
+    if limit == "test":
+        return "in the test's PASS"
     if limit in limits:
         row = limits[limit]
         bounds = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
         return f"{limit}, {' and '.join(bound for bound in bounds if bound)}"
-    return f"test, {limit}"
+    raise KeyError(f"no row {limit}")
 
 
 def document(results, limits):
@@ -176,21 +167,23 @@ def document(results, limits):
              "The stage is signed off at tt, ss_cold, ss_hot and ff_hot. The ranges of the specification also allow "
              "crossings that none of those corners holds, so we ran the shortest bench of every block once at three "
              "of them, outside CI, on the schematics. The test decks of the switches, clkgen and strongarm were run "
-             "as scratch benches of `signoff sim`, because tests/run_deck.sh takes the transistor corner from the "
-             "kit's library sections and can't set the passives apart from it.", "",
+             "as scratch benches of `signoff sim`, because tests/run_deck.sh names one of the kit's library sections, "
+             "and those pair ss and ff transistors with typical passives only.", "",
              "| Crossing | Process | Supply | Temperature | Res and cap |", "|---|---|---|---|---|"]
     lines += [f"| {c['name']} | {c['process']} | {c['vdd']} V | {c['temp']} C | {c['passives']} |" for c in CROSSINGS]
     lines += ["", "## Results", "",
               "A limit named by a row is the specification's, judged by signoff at the crossing. The power row is "
-              "bound at the typical corner only, so its verdict here is for reference. The other limits are those "
-              "that each test deck applies before it prints PASS or FAIL.", "",
+              "bound at the typical corner only, so its verdict here is for reference. Every figure of a test deck "
+              "is held to the deck's own limits before it prints PASS or FAIL. Note that the switches hold no passive "
+              "devices, and tgate_ron takes the CMFB time constant with 114 fF (the high capacitance corner) "
+              "whatever the corner, so its ss_cold_low_passives figures are those of the ss_cold test in CI.", "",
               f"| Block | Figure | Unit | Limit | {' | '.join(names)} |", "|---|---|---|---|" + "---|" * len(names)]
-    for block, bench, name, unit, limit in FIGURES:
+    for block, bench, name, unit, scale, limit in FIGURES:
         values = " | ".join(results[crossing]["cells"][bench, name] for crossing in names)
         lines.append(f"| {block} | {bench}.{name} | {unit} | {rule_of(limit, limits)} | {values} |")
     for bench in TESTS:
         values = " | ".join(results[crossing]["cells"][bench, "result"] for crossing in names)
-        lines.append(f"| | {bench} | | test verdict | {values} |")
+        lines.append(f"| {TEST_BLOCKS[bench]} | {bench} | | PASS from the test | {values} |")
     lines += ["", "## Commands", "", "Each crossing was one command, from the project's root. The configuration is "
               f"written by runs/crossings.py from {CONFIG}, with the test decks added as benches and the crossings "
               "added as corners.", ""]
@@ -211,8 +204,7 @@ def main():
     parser.add_argument("--out", required=True, help="the document to write")
     parser.add_argument("--runs", default="build/crossings", help="folder for the configuration and signoff's runs")
     args = parser.parse_args()
-    runs = ROOT / args.runs
-    runs.mkdir(parents=True, exist_ok=True)
+    (ROOT / args.runs).mkdir(parents=True, exist_ok=True)
 
     project = tomllib.loads((ROOT / CONFIG).read_text())
     limits = {row["name"]: row for row in tomllib.loads((ROOT / project["include"]).read_text())["spec"]}
@@ -221,7 +213,7 @@ def main():
 
     results = {}
     for crossing in CROSSINGS:
-        command, done, logs = simulate(config, crossing, runs)
+        command, done, logs = simulate(config, crossing, args.runs)
         cells, problems = judge(crossing, done, logs)
         if done.returncode not in (0, 1):
             problems.append(f"{crossing['name']}: signoff sim exited {done.returncode}")

@@ -64,6 +64,8 @@ Every figure below comes from the schematics (no block is drawn yet) with estima
 
 Both planted faults are caught in that run. Ahuja capacitors crossed to the other half fail phase_margin, and a calibration logic that keeps every trial bit fails calibration_result.
 
+Outside CI, the shortest benches were run once at the crossings (ss at -40 C and 1.62 V with low passives, ff at 125 C and 1.62 V, tt at 125 C and 1.62 V with high passives) by `make crossings`, and every limit holds there; the tightest is cm_phase_margin at 48.4 deg (doc/crossings.md). The ten-seed spreads of `make seeds-startup-loop` and `make seeds-trim` are in doc/seeds/. Over those seeds the startup error reaches 34.8 mV at ff_hot, every seed's largest trim step is above 0.5 mV, and two seeds' span is below 15 mV, although the calibrated offset row is met. Both stand in signoff/pending.
+
 The startup error is the static error of both loops plus the switches' charge injection. The output loop is not yet within 5 mV at 5 us at tt, ss_hot and ff_hot (settle_us prints 5.199, its "not settled" value), so the 25 mV row holds with 6 mV of margin at ff_hot.
 
 The least headroom over the ±1 V output swing is below zero at ss_hot, where the load of the high output has 0.22 V across it at 1.62 V. That is expected by the budget, and the gain row, which is taken over the whole swing, is still met there (71.0 dB).
@@ -104,7 +106,7 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 ## CPU time
 
-The per-bench times below were measured on the first cut with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1`. They are not remeasured on the present design, except openloop, which now takes 140 s at tt. Every point of its DC sweeps needs gmin stepping under the simulator's hsa mode because of the static loop that sets vref2, so its sweeps were shortened to about 700 points. The whole run of the Results section took 29 minutes of wall time on 8 cores that other simulations shared.
+The per-bench times below were measured on the first cut with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1`. They are not remeasured on the present design, except openloop, which now takes 140 s at tt. Every point of its DC sweeps needs gmin stepping under the simulator's hsa mode because of the static loop that sets vref2, so its sweeps were shortened to about 700 points. The whole run of the Results section took 29 minutes of wall time on 8 cores that other simulations shared. `.ci/run` on a clean clone with an empty HOME (the tests, then `signoff run` on both configurations) took 29.3 minutes of wall time and 149 CPU-minutes, measured with /usr/bin/time while the seed runs outside CI shared the machine. That is over the plan's 120 CPU-minutes, so on two cores CI would take about 75 minutes.
 
 | Bench | Runs in CI | CPU of one run (first cut) |
 |---|---|---|
