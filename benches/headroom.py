@@ -74,7 +74,7 @@ def least(devices, temp_c):
     return room[name] * 1e3, name
 
 
-def main():
+def main(least_mv=None):
     folder, temp = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_TEMP")
     if not folder or not temp:
         raise TableError("SIGNOFF_DIR and SIGNOFF_TEMP must be set")
@@ -94,11 +94,14 @@ def main():
     print(f"headroom_device: {device}")
     print(f"headroom_swing_mv = {found[swing][0]:.1f}")
     print(f"headroom_swing_device: {found[swing][1]} at the {swing}")
+    if least_mv is not None:
+        verdict = "PASS" if middle >= least_mv else "FAIL"
+        print(f"{verdict}: headroom {middle:.1f} mV at mid swing against {least_mv:g} mV")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(float(sys.argv[sys.argv.index("--min") + 1]) if "--min" in sys.argv else None)
     except (TableError, ValueError, OSError) as error:
         print(f"headroom failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -35,58 +35,69 @@ xhold_out outp outn xota.vctl xota.vref2 vcm cm_hold r=1
 * solver is started near the intended one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xota.x1p)=0.75 v(xota.x1n)=0.75
 
-.save v(outp) v(outn) v(xota.vctl) v(inp) v(inn) @m.xota.xm_loada.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota.xm_loada.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xota.xm_drva.msky130_fd_pr__nfet_01v8[vds] @m.xota.xm_drva.msky130_fd_pr__nfet_01v8[vdsat] @m.xota.xm_loadb.msky130_fd_pr__pfet_01v8[vds] @m.xota.xm_loadb.msky130_fd_pr__pfet_01v8[vdsat] @m.xota.xm_drvb.msky130_fd_pr__nfet_01v8[vds] @m.xota.xm_drvb.msky130_fd_pr__nfet_01v8[vdsat]
+.save v(outp) v(outn) v(xota.vctl) v(inp) v(inn)
 
 .control
 set num_threads=1
 set altshow
 
-* FIND THE OFFSET
+* FIND THE OFFSET AND THE SWING ENDS
 * Each point of a sweep needs gmin stepping under the simulator's hsa mode, because of the
-* static loop that sets vref2, so the sweeps keep to about 700 points.
-dc Vdiff -3m 3m 60u
+* static loop that sets vref2, so the sweeps are kept short. The gain falls towards the
+* ends of the swing, so it is read in three short windows: at both ends and in the middle.
+dc Vdiff -3m 3m 200u
+let vod = v(outp)-v(outn)
+meas dc vos_coarse when vod=0
+let lo = vos_coarse - 200u
+let hi = vos_coarse + 200u
+dc Vdiff $&lo $&hi 20u
 let vod = v(outp)-v(outn)
 meas dc vos when vod=0
-let vos_uv = vos*1e6
-echo "vos_uv = $&vos_uv"
-let lo = vos - 300u
-let hi = vos + 300u
-
-* FINE SWEEP
-dc Vdiff $&lo $&hi 1u
-let vod = v(outp)-v(outn)
-let vid = v(inp)-v(inn)
-let gain = deriv(vod)/deriv(vid)
-let inside = (vod ge -1) * (vod le 1)
-let masked = gain*inside + 1e9*(1-inside)
-let gmin = vecmin(masked)
-let gain_db = 20*log10(gmin)
-meas dc gmid find gain when vod=0
-let gain_mid_db = 20*log10(gmid)
-echo "gain_db = $&gain_db"
-echo "gain_mid_db = $&gain_mid_db"
-
-* SATURATION MARGINS AT THE SWING ENDS
-meas dc vdsp_top find @m.xota.xm_loada.msky130_fd_pr__pfet_01v8_lvt[vds] when vod=1
-meas dc vdsatp_top find @m.xota.xm_loada.msky130_fd_pr__pfet_01v8_lvt[vdsat] when vod=1
-meas dc vdsn_bot find @m.xota.xm_drva.msky130_fd_pr__nfet_01v8[vds] when vod=-1
-meas dc vdsatn_bot find @m.xota.xm_drva.msky130_fd_pr__nfet_01v8[vdsat] when vod=-1
-let outcm = (v(outp)+v(outn))/2
-meas dc outcm_top find outcm when vod=1
-meas dc outcm_bot find outcm when vod=-1
-let pmos_margin_v = abs(vdsp_top) - abs(vdsatp_top)
-let nmos_margin_v = vdsn_bot - vdsatn_bot
-echo "pmos_sat_margin_v = $&pmos_margin_v"
-echo "nmos_sat_margin_v = $&nmos_margin_v"
-
-* DEVICE TABLES AT MID SWING AND AT THE SWING ENDS
-* They go to files, because their model lines would read as figures in the log.
-meas dc vdiff_mid when vod=0
 meas dc vdiff_top when vod=1
 meas dc vdiff_bottom when vod=-1
-set mid_point = $&vdiff_mid
-set top_point = $&vdiff_top
-set bottom_point = $&vdiff_bottom
+let vos_uv = vos*1e6
+echo "vos_uv = $&vos_uv"
+* Limits and results go into shell variables, since every dc makes a new plot.
+let edge = vdiff_top - 3u
+set top_lo = $&edge
+let edge = vdiff_top + 3u
+set top_hi = $&edge
+let edge = vos - 3u
+set mid_lo = $&edge
+let edge = vos + 3u
+set mid_hi = $&edge
+let edge = vdiff_bottom - 3u
+set bottom_lo = $&edge
+let edge = vdiff_bottom + 3u
+set bottom_hi = $&edge
+let edge = vos
+set mid_point = $&edge
+
+* GAIN WINDOWS
+dc Vdiff $bottom_lo $bottom_hi 1u
+let vod = v(outp)-v(outn)
+let gain = deriv(vod)/deriv(v(inp)-v(inn))
+let inside = (vod ge -1) * (vod le 1)
+let gain_db = 20*log10(vecmin(gain*inside + 1e9*(1-inside)))
+set gain_bottom_db = $&gain_db
+dc Vdiff $top_lo $top_hi 1u
+let vod = v(outp)-v(outn)
+let gain = deriv(vod)/deriv(v(inp)-v(inn))
+let inside = (vod ge -1) * (vod le 1)
+let gain_db = 20*log10(vecmin(gain*inside + 1e9*(1-inside)))
+set gain_top_db = $&gain_db
+dc Vdiff $mid_lo $mid_hi 1u
+let vod = v(outp)-v(outn)
+let gain = deriv(vod)/deriv(v(inp)-v(inn))
+meas dc gmid find gain when vod=0
+let gain_mid_db = 20*log10(gmid)
+let gain_db = min(gain_mid_db, min($gain_top_db, $gain_bottom_db))
+echo "gain_db = $&gain_db"
+echo "gain_mid_db = $&gain_mid_db"
+echo "gain_top_db = $gain_top_db"
+echo "gain_bottom_db = $gain_bottom_db"
+
+* OPERATING POINT AT MID SWING
 alter Vdiff dc = $mid_point
 op
 let outcm = (v(outp) + v(outn))/2
@@ -95,12 +106,5 @@ let vod_mid = v(outp) - v(outn)
 echo "outcm_v = $&outcm"
 echo "vctl_v = $&vctl"
 echo "vod_mid_v = $&vod_mid"
-show m : vds vdsat > devices_mid.txt
-alter Vdiff dc = $top_point
-op
-show m : vds vdsat > devices_top.txt
-alter Vdiff dc = $bottom_point
-op
-show m : vds vdsat > devices_bottom.txt
 .endc
 .end

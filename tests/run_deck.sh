@@ -1,14 +1,15 @@
 #!/bin/sh
 set -eu
 
-if [ $# -ne 4 ]; then
-    echo "usage: $0 CORNER TEMP VDD DECK" >&2
+if [ $# -ne 4 ] && [ $# -ne 5 ]; then
+    echo "usage: $0 CORNER TEMP VDD DECK [POST]" >&2
     exit 2
 fi
 corner=$1
 temp=$2
 vdd=$3
 deck=$4
+post=${5:-}
 root=$(cd "$(dirname "$0")/.." && pwd)
 pdk=${PDK_ROOT:?PDK_ROOT is not set}/sky130A
 stdcells=$pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -25,13 +26,18 @@ mkdir -p "$run"
 
 # The d_cosim model is named relative to the project, as build/sg_cal.vvp.
 ln -s "$root/build" "$run/build"
+ln -s "$root/benches/fixture.sp" "$run/fixture.sp"
 
 # PROJECT CELLS
 # A cell is included when the deck names it, and its netlist must then exist.
 : > "$run/cells.spice"
+sources=$deck
+if grep -q 'fixture\.sp' "$deck"; then
+    sources="$deck $root/benches/fixture.sp"
+fi
 for schematic in "$root"/xschem/*.sch; do
     cell=$(basename "$schematic" .sch)
-    grep -qw "$cell" "$deck" || continue
+    cat $sources | grep -qw "$cell" || continue
     netlist=$root/build/xschem/$cell.spice
     if [ ! -s "$netlist" ]; then
         echo "FAIL: netlist $netlist is missing (make build/xschem/$cell.spice)" >&2
@@ -47,7 +53,7 @@ done
     echo ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner"
     echo ".temp $temp"
     echo ".param vdd=$vdd"
-    if grep -q 'sky130_fd_sc_hd__' "$deck" "$run/cells.spice"; then
+    if cat $sources "$run/cells.spice" | grep -q 'sky130_fd_sc_hd__'; then
         echo ".include $stdcells"
     fi
     echo ".include $run/cells.spice"
@@ -75,6 +81,16 @@ if grep -qiE '^ *error|fatal|could not find|no such vector|failed!|aborted' "$ru
     grep -iE '^ *error|fatal|could not find|no such vector|failed!|aborted' "$run/log" | head -n 5 >&2
     echo "FAIL: ngspice reported an error, see $run/log" >&2
     exit 1
+fi
+# POST SCRIPT
+# It reads what the deck wrote in the run folder and gives the verdict.
+if [ -n "$post" ]; then
+    (cd "$root" && SIGNOFF_DIR="$run" SIGNOFF_TEMP="$temp" sh -c "$post") >> "$run/log" 2>&1 || {
+        tail -n 5 "$run/log" >&2
+        echo "FAIL: $post failed, see $run/log" >&2
+        exit 1
+    }
+    grep -E '^(headroom|PASS|FAIL)' "$run/log" | tail -n 6 || true
 fi
 if grep -q 'FAIL' "$run/log"; then
     exit 1

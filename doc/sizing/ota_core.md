@@ -20,13 +20,13 @@ pfet_01v8 needs about 1.15 V of gate drive for moderate inversion at tt, so the 
 |---|---|---|
 | driver, nfet_01v8 | W = 38 um, L = 0.5 um, 8 fingers | 196 uA |
 | load, pfet_01v8_lvt | W = 86 um, L = 0.5 um, 8 fingers | 196 uA |
-| Ahuja capacitor, cap_mim_m3_1 | 30 um x 30 um | 1.8 pF |
-| x1 load, cap_mim_m3_1 to vss | 24 um x 24 um | 1.17 pF |
-| output load, cap_mim_m3_1 to vss | 24 um x 24 um | 1.17 pF |
+| Ahuja capacitor, cap_mim_m3_1 | four 14 um squares | 1.51 pF, 1.6 pF with its plate wiring |
+| x1 load, cap_mim_m3_1 to vss | four 11.93 um squares | 1.17 pF |
+| output load, cap_mim_m3_1 to vss | five 11.93 um squares | 1.46 pF |
 
-The cap_mim_m3_1 model gives 206 fF for a 10 um square and 1.166 pF for a 24 um square at tt, that is about 2.0 fF/um² plus 0.15 fF/um of perimeter. The Ahuja capacitor goes from each output to the source of the NMOS cascode in the same half (outp to sa, outn to sb). Current pushed into sa lowers the current that the cascode draws from x1p by the same amount, so the capacitor acts like a Miller capacitor from outp to x1p. Raising inp lowers x1p and raises outp, so this is the polarity with negative feedback. Crossed to sb it would give positive feedback.
+The cap_mim_m3_1 model gives 206 fF for a 10 um square and 1.166 pF for a 24 um square at tt, that is about 2.0 fF/um² plus 0.15 fF/um of perimeter. Every capacitor of the core is an array of equal units, sized so that the array keeps the capacitance of the single plate that it replaced (four 14.93 um units give 1819 fF against 1818 fF for a 30 um square). The Ahuja capacitor goes from each output to the source of the NMOS cascode in the same half (outp to sa, outn to sb). Current pushed into sa lowers the current that the cascode draws from x1p by the same amount, so the capacitor acts like a Miller capacitor from outp to x1p. Raising inp lowers x1p and raises outp, so this is the polarity with negative feedback. Crossed to sb it would give positive feedback.
 
-With gm1 = 0.64 mS and Cc = 1.8 pF the OTA GBW is about 57 MHz. Cc is above the 1.2 pF of the budget because the flat part of the hold-phase noise scales with 1/Cc. The error at 90 ns sits on the tail of a slightly underdamped step, so it moves by a factor of four between neighbouring sizes: with 2.0 pF it was 0.078% at ss_hot, with 1.8 pF 0.021% (doc/failures/ota_settling_cc.md). The whole run's figures are in the README.
+With gm1 = 0.64 mS and Cc = 1.6 pF the OTA GBW is about 64 MHz. The drawn Ahuja array brings about 84 fF of its own between outp and sa (plate stubs and bars), so the drawn units are 1.51 pF. Cc is above the 1.2 pF of the budget because the flat part of the hold-phase noise scales with 1/Cc. The error at 90 ns sits on the tail of a slightly underdamped step and moves by a factor of four between neighbouring sizes (doc/failures/ota_settling_cc.md, doc/failures/ota_settling_extracted.md). The whole run's figures are in the README.
 
 The capacitors at x1 and at the outputs lower the natural frequency of the Ahuja local loop (driver, output, Cc, cascode, x1) from about 400 MHz to below gm/Cc of the cascode, where the Ahuja path still leads in phase and damps it. Without them the hold-phase noise peaked between 300 MHz and 1 GHz.
 
@@ -76,6 +76,6 @@ The cascode levels come from bias (vbnc diode W = 0.6 um, vbpc diode W = 1.8 um,
 
 The trim DAC takes its unit current from a replica of the input pair (doc/sizing/trim_dac.md). Drawing current from fa acts like a positive voltage at inp, so a higher code makes v(outp) - v(outn) more positive.
 
-## Reset and wire estimates
+## Reset switches
 
-The reset transmission gates are nfet_01v8_lvt with pfet_01v8: 2 um and 4 um between x1p and x1n, 10 um and 20 um between the outputs. Wire estimates of 4 fF sit on x1p, x1n, sa, sb, fa and fb, and 10 fF on each output.
+The reset transmission gates are nfet_01v8_lvt with pfet_01v8: 2 um and 4 um between x1p and x1n, 10 um and 20 um between the outputs. The core's wiring capacitance comes from its extracted layout, so the schematic carries no wire estimates.

@@ -13,7 +13,7 @@ The trim DAC has 63 equal current units. Each unit is steered to fa when its bit
 | Subtracting mirror | M_trepmira (diode), M_trepmirb, nfet_01v8 | W = 32 um, L = 8 um, 8 fingers |
 | Reference cascode | M_trefcas, nfet_01v8_lvt diode | W = 164 um, L = 0.5 um |
 | Reference units | M_tref[81:0], an instance array of 82 devices, nfet_01v8 | each W = 0.5 um, L = 8 um |
-| Gate filter | R_tfilt, res_high_po, and C_tfilt, cap_mim_m3_1 | W = 0.35 um, L = 100 um, and a 31.5 um square |
+| Gate filter | R_tfilt, res_high_po, and C_tfilt, cap_mim_m3_1 | W = 0.35 um, L = 100 um, and four 15.68 um squares |
 | Units | M_unit0_0 and the instance arrays M_unit1[1:0] to M_unit5[31:0], nfet_01v8, 2^k for bit k | each W = 0.5 um, L = 8 um |
 | Unit cascodes | M_tcas{k}, nfet_01v8_lvt | W = 2^(k+1) um, L = 0.5 um |
 | Steering and complements | M_stra{k}, M_strb{k}, M_tinvp{k}, M_tinvn{k} | unchanged |

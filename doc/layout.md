@@ -1,0 +1,56 @@
+# Drawn core
+
+ota_core is drawn by `layout/ota_core.tcl`, which Magic runs from the project root (`make layout`). The script places the kit's own devices through the PDK's Magic device procedures and draws every wire itself. It reads the shared procedures of `layout/lib.tcl` and the three part drawings `layout/trim.tcl`, `layout/sig.tcl` and `layout/cm.tcl`, draws each part into a cell of its own (ota_trim, ota_sig, ota_cm), places the three side by side and joins them in a channel above. `layout/extract.tcl` then flattens the core and extracts every capacitance for the twin-net test. GDS, .mag and extraction output stay in build/layout and are never committed.
+
+![ota_core layout](ota_core_layout.png)
+
+The picture is written by `make layout-png` (scripts/layout_png.py with the kit's KLayout layer colours) from the GDS of `make layout`.
+
+## Floorplan
+
+| Part | Cell | Size (um) | Contents |
+|---|---|---|---|
+| trim DAC | ota_trim | 94.2 x 144.5 | divider and C_tfilt at the bottom, the input-pair replica and its mirror, the unit array, the cascode row and the bit slices at the top |
+| signal path | ota_sig | 70.5 x 161.0 | input pair, tail, folding sources and cascodes, sinks, second stage and reset switches in the centre column, x1 and output capacitors in a column on each side, Ahuja capacitors below |
+| common-mode control | ota_cm | 69.5 x 70.4 | C_vctl row, the sense and switched capacitors, an NMOS row and a PMOS row with the error amplifier, the static loop, the replicas and the CMFB switches |
+
+The whole core is 242.2 x 194.5 um. signoff's area figure is 47,110 um2, well over the plan's 25,000 um2 budget, so the area stays on the pending list. The trim part is the largest, and the common-mode part is less than half as tall as the signal path, which leaves the space below it empty. The parts' top edges are aligned under the channel, so every stub into it is short.
+
+- The signal path is mirrored about one vertical axis. The input pair is ABBA over BAAB with end dummies, the folding sources, both cascodes and the sinks are interdigitated with end dummies, and each half's driver and load sit beside its own capacitors.
+- The 63 trim units, the 82 reference units and 62 dummy units form one array of 9 x 23 cells. Bit 0 is the centre cell, every bit is mirrored about the centre row and column, and the outer ring holds dummies.
+- Every capacitor is an array of equal cap_mim_m3_1 units, with the top plate (the schematic's first terminal) on the high-impedance node. The Ahuja units are crossed in two rows, and their spacing, bars and stubs follow the unit size.
+- NMOS sit in p+ rings on vss and PMOS in n-well rings on vdd. There is one ground.
+- Every dummy has drain, gate and source on one net, so LVS drops it. Where a dummy shares a strip with a signal net its gate is tied to that strip with a short first-metal jog.
+
+## Channel
+
+Each part brings its external nets to its top edge as met3 stubs. Above the parts, one met4 track a net runs over the whole span of its stubs, and each stub rises on met3 to its own track only, so crossing another net's track makes no contact. vdd and vss have 3 um tracks across the whole core. Above them the tracks form bands with a 1 um vss shield between bands:
+
+- the summing nodes inp and inn, on equal spans, carried to the same edge;
+- the twins outp, x1p, fa, fb, x1n and outn, one track each in that mirror order, so that each net's neighbours are the twins of its twin's neighbours;
+- the other analog nets, packed so that nets whose spans do not overlap share a height;
+- the CMFB clocks, the reset pair and the trim code.
+
+The bands came from the first extracted runs. A cm1b track beside inp put 5 fF on one summing node only, which moved the stage's offset by about 7 mV and failed the function and calibration rows. Ports are labelled on their tracks at the edge of the core, in the schematic's order. Every other track is labelled with its net too, so x1p, x1n and vctl, which the benches probe, carry their names in the top cell.
+
+## Checks
+
+| Check | Result | Run |
+|---|---|---|
+| Magic drc(full) and the kit's KLayout deck | 0 | `signoff run signoff/ota_core.toml --only drawn` |
+| LVS | 310 devices and 23 ports match | same run |
+| Wiring capacitance | 3,693 fF | same run |
+| Twin nets, extracted capacitance | x1p 132.7 / x1n 134.4 fF (-1.2 %), sa 143.7 / sb 141.9 fF (+1.3 %), outp 305.3 / outn 305.6 fF (-0.1 %) | `make layout`, then `python3 layout/twin_nets.py build/layout/ota_core_pex.spice` (a test of `make test`, limit 2 %) |
+
+## Kit procedures
+
+A device is drawn by `sky130::<device>_draw` with `[dict merge [sky130::<device>_defaults] ...]`, since the draw procedure stops on a missing key. `guard 0` is passed because the default draws a ring round every device. The draw procedures paint at the edit cell's origin whatever the box, so each parameter set is drawn into its own cell and placed with `getcell cell child 0 0`. `place_device` in lib.tcl checks each placed box against the geometry that it computes.
+
+Traps met while drawing:
+
+- `sky130::guard_ring` leaves a `FIXED_BBOX` property on the edit cell, which must be removed or the cell keeps the ring's box.
+- A via4 drawn over a capacitor's top-plate contact fails Magic DRC in the hierarchy, so top plates leave on met4 and take their via4 outside the capm. Any met3 of another net stays 1.34 um from a capm.
+- Magic has its own commands named `port`, `wire`, `grid`, `path` and `route`, so no procedure may take those names.
+- The part drawings leave globals behind, so the top script drops every global that a part created before the next part is drawn.
+- The kit has no draw procedure for a 1 um res_high_po. R_sinka, R_sinkb and R_cmd are drawn with the 0.69 um procedure given w 1.0, which Magic extracts as res_high_po with w 1.
+- In one Magic session, running DRC on a flattened cell before `extract all` extracts the res_high_po segments as plain nodes, so extraction comes first.
