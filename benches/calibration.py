@@ -42,7 +42,7 @@ cdone done 0 20f
 {stagesim.STAGE}
 
 .control
-save clk reset_pin done cal {" ".join(TRIM)} outp outn
+save clk reset_pin done cal ota_rst cmp_clk {" ".join(TRIM)} outp outn
 tran 0.5n {RUN_END}
 meas tran released when v(reset_pin)=0.9 rise=1
 meas tran finished when v(done)=0.9 rise=1
@@ -57,6 +57,11 @@ echo "released_s = $&released"
 echo "finished_s = $&finished"
 echo "code = $&code"
 echo "offset_mv = $&offset"
+
+* TRACE FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata calibration_trace.txt reset_pin cal ota_rst cmp_clk done {" ".join(TRIM)}
 .endc
 .end
 """

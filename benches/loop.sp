@@ -138,6 +138,11 @@ echo "pm_deg = $&pm_deg"
 echo "gm_db = $&gm_db"
 echo "ugf_mhz = $&ugf_mhz"
 
+* LOOP GAIN DATA
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db phase_deg
+
 * COMMON-MODE STEP RESPONSES
 tran 0.05n 1100n 0 0.1n
 let vctl = v(xota.vctl)

@@ -82,6 +82,12 @@ print output_offset summing_level
 noise v(outp,outn) vinp dec 20 1k 10g
 let onoise = onoise_total
 print onoise
+
+* SPECTRUM FOR THE DATASHEET
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata hold_code{code}_spectrum.txt onoise_spectrum
 .endc
 .end
 """

@@ -44,6 +44,12 @@ meas tran step_90 find output_diff at=$&t90
 meas tran step_final find output_diff at=5.099u
 let error = abs(step_90 - step_final) / abs(step_final) * 100
 echo "error_pct = $&error"
+
+* STEP DATA
+let p2 = v(xdut.xstage.p2)
+set wr_singlescale
+set wr_vecnames
+wrdata settling_step.txt output_diff p2
 .endc
 
 .end

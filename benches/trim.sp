@@ -116,5 +116,16 @@ echo "offset_code0_mv = $&offset0_mv"
 echo "offset_code31_mv = $&offset31_mv"
 echo "offset_code32_mv = $&offset32_mv"
 echo "offset_code63_mv = $&offset63_mv"
+
+* TRANSFER DATA
+* The offsets go to a plot of their own, whose scale is the code.
+set transient = $curplot
+setplot new
+let code = vector(64)
+let offset_mv = 1e3*{$transient}.offset
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata trim_transfer.txt offset_mv
 .endc
 .end

@@ -37,40 +37,49 @@ A higher trim code makes v(outp) - v(outn) more positive. sg_cal keeps a trial b
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet) with estimated wire loads, in one whole run of `signoff run signoff/sample_gain.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. headroom is printed by the openloop bench and is no row of the specification. A row marked open stands in signoff/pending with its reason.
+The table below is written by `make datasheet` (scripts/datasheet.py) from one whole run of `signoff run signoff/sample_gain.toml` and `signoff run signoff/ota_core.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Every stage bench simulates ota_core, bias and tgate_fb as extracted from their layouts (capacitance only) and the other cells from their schematics; dc_gain comes from the core's own configuration, where every cell of its bench is drawn. Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. Both runs end in SIGNOFF PASS. doc/datasheet.md has the minimum, typical and maximum of every row, the model's parameters and the plots.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| function_typical, settled error | 0.25 % FS | 0.045 | | | | met |
-| function, settled error | 0.25 % FS | 0.045 | 0.090 | 0.055 | 0.054 | met |
-| power | 4.5 mW | 1.70 | | | | met |
-| dc_gain, least over the swing | 70 dB | 83.1 | 78.4 | 71.0 | 83.6 | met |
-| phase_margin | 60 deg | 90.8 | 90.0 | 91.3 | 90.6 | met |
-| cm_phase_margin, smaller of both loops | 45 deg | 51.9 | 50.7 | 56.4 | 52.6 | met |
-| settling, error at 90 ns | 0.05 % | 0.0012 | 0.0075 | 0.019 | 0.0038 | met |
-| noise, estimate | 400 uVrms | 301 | 256 | 335 | 381 | met |
-| offset after calibration, worst bound | ±1.5 mV | 0.44 | -0.98 | 0.45 | 0.27 | met |
-| offset_before_trim (stretch), worst bound | none | -7.36 | 6.44 | 6.55 | 6.82 | printed |
-| calibration_cycles | 64 cycles | 33 | 33 | 33 | 33 | met |
-| calibration_result (own row, 2 samples at tt) | ±0.9 mV | -0.33, -0.36 | | | | met |
-| trim_span | 15 mV | 15.41 | 15.20 | 15.50 | 15.58 | met |
-| trim_step | 0.5 mV | 0.491 | 0.486 | 0.494 | 0.496 | met |
-| startup, output common mode at 5 us | 25 mV | 13.3 | 2.1 | 9.3 | 19.2 | met |
-| headroom at the operating point (openloop bench) | 50 mV at ss_cold and ss_hot | 69.5 | 68.5 | 71.5 | 78.5 | printed |
-| model_agreement, model_sndr | | | | | | open, no model yet |
-| logic_bench, logic_reset | | | | | | open, no bench around the model yet |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | open, no flow yet |
-| area (stretch) | | | | | | not drawn yet |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
+|---|---|---|---|---|---|---|---|
+| dc_gain | at least 70 | 86.66 | 82.15 | 73.93 | 87.14 | dB | met |
+| phase_margin | at least 60 | 85.56 | 85.60 | 86.07 | 84.74 | deg | met, drawn cells extracted |
+| cm_phase_margin | at least 45 | 47.43 | 46.15 | 52.35 | 48.38 | deg | met, drawn cells extracted |
+| settling | at most 0.05 | 0.01459 | 0.0007995 | 0.03139 | 0.01979 | % | met, drawn cells extracted |
+| noise | at most 400 | 311.7 | 261.7 | 342.5 | 394.7 | uVrms | met, drawn cells extracted |
+| offset | at least -1.5, at most 1.5 | -0.5867 to 0.08984 | -1.252 to 0.5296 | -0.7298 to 0.3602 | -0.6857 to 0.2083 | mV | met, drawn cells extracted |
+| offset_before_trim | no limit | -5.110 to 7.125 | -4.881 to 6.798 | -5.173 to 7.164 | -5.337 to 7.459 | mV | measured, drawn cells extracted (stretch) |
+| calibration_cycles | at most 64 | 33 | 33 | 33 | 33 | cycles | met, drawn cells extracted |
+| trim_span | at least 15 | 15.43 | 15.24 | 15.53 | 15.59 | mV | met |
+| trim_step | at most 0.5 | 0.4924 | 0.4869 | 0.4956 | 0.4980 | mV | met |
+| function_typical | at most 0.25 | 0.03476 |  |  |  | % FS | met, drawn cells extracted |
+| function | at most 0.25 | 0.03476 | 0.06232 | 0.04916 | 0.05267 | % FS | met, drawn cells extracted |
+| power | at most 4.5 | 1.531 |  |  |  | mW | met, drawn cells extracted |
+| startup | at most 25 | 13.03 | 18.16 | 19.42 | 8.122 | mV | met, drawn cells extracted |
+| model_agreement | at most 0.1 | 0.004700 | 0.01290 | 0.009400 | 0.002400 | % FS | met, drawn cells extracted |
+| model_sndr | at least 62 | 66.84 | 68.37 | 66.01 | 64.78 | dB | met, drawn cells extracted (stretch) |
+| logic_bench | at most 0 | 0 |  |  |  |  | met |
+| logic_reset | at most 0 | 0 |  |  |  |  | met |
+| flow_setup_slack | at least 0 | 157.7 |  |  |  | ns | met |
+| flow_hold_slack | at least 0 | 0.1138 |  |  |  | ns | met |
+| flow_violations | at most 0 | 0 |  |  |  |  | met |
+| area | no limit | 47,110 |  |  |  | um2 | measured (stretch) |
+| calibration_result | at least -0.9, at most 0.9 | -0.2829 to -0.1245 |  |  |  | mV | met, drawn cells extracted |
 
-Both planted faults are caught in that run. Ahuja capacitors crossed to the other half fail phase_margin, and a calibration logic that keeps every trial bit fails calibration_result.
+Every planted fault is caught in that run: Ahuja capacitors crossed to the other half (schematic and layout) fail phase_margin, the first stage's tail mirror at a quarter of its ratio fails settling, a calibration that keeps every trial bit fails calibration_result on the transistors and logic_bench around the model, and a gate wire of the core's layout script moved to the wrong bias net fails lvs.
 
-Outside CI, the shortest benches were run once at the crossings (ss at -40 C and 1.62 V with low passives, ff at 125 C and 1.62 V, tt at 125 C and 1.62 V with high passives) by `make crossings`, and every limit holds there; the tightest is cm_phase_margin at 48.4 deg (doc/crossings.md). The ten-seed spreads of `make seeds-startup-loop` and `make seeds-trim` are in doc/seeds/. Over those seeds the startup error reaches 34.8 mV at ff_hot, every seed's largest trim step is above 0.5 mV, and two seeds' span is below 15 mV, although the calibrated offset row is met. Both stand in signoff/pending.
+The headroom of every saturated device of ota_core and bias is checked on the schematics by `make test` at ss_cold and ss_hot (benches/headroom.sp, at least 50 mV at mid swing), because the extracted netlist renumbers the devices. The twin nets of the core's halves (x1p and x1n, sa and sb, outp and outn) match in extracted capacitance within 2 %, also a test of `make test`.
 
-The startup error is the static error of both loops plus the switches' charge injection. The output loop is not yet within 5 mV at 5 us at tt, ss_hot and ff_hot (settle_us prints 5.199, its "not settled" value), so the 25 mV row holds with 6 mV of margin at ff_hot.
+Outside CI, and still on the schematics before the core was drawn, the shortest benches were run once at the crossings (ss at -40 C and 1.62 V with low passives, ff at 125 C and 1.62 V, tt at 125 C and 1.62 V with high passives) by `make crossings`, and every limit held there; the tightest was cm_phase_margin at 48.4 deg (doc/crossings.md). The ten-seed spreads of `make seeds-startup-loop` and `make seeds-trim` (doc/seeds/, also on the schematics) show a startup error up to 34.8 mV at ff_hot, every seed's largest trim step above 0.5 mV and two seeds' span below 15 mV, although the calibrated offset row is met. Both stand in signoff/pending.
 
-The least headroom over the ±1 V output swing is below zero at ss_hot, where the load of the high output has 0.22 V across it at 1.62 V. That is expected by the budget, and the gain row, which is taken over the whole swing, is still met there (71.0 dB).
+The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz, at trim codes 0, 32 and 63, the worst reported. At ff_hot it has 1.3 % of margin, the tightest figure of the design (doc/failures/ota_settling_extracted.md).
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz, at trim codes 0, 32 and 63, the worst reported.
+## Layout
+
+ota_core, bias and tgate_fb are drawn by Magic Tcl scripts (`make layout`), and every stage bench simulates their extracted netlists (capacitance only). The core is 242.2 um x 194.5 um, 47,110 um2 by signoff's area figure, against the 25,000 um2 budget of the plan, so its area stands in signoff/pending. doc/layout.md describes the floorplan, the channel and the checks.
+
+![ota_core layout](doc/ota_core_layout.png)
+
+The picture is generated by `make layout-png` from the GDS that `make layout` writes.
 
 ## Sign-off
 
@@ -84,10 +93,16 @@ Run the stage at the typical corner and print its results:
 make stage
 ```
 
-Pass the tests (unit tests, switch, clock and comparator checks, the logic bench in Icarus, the d_cosim smoke run, then `signoff run` on every configuration in signoff/):
+Pass the tests (unit tests, switch, clock and comparator checks, the headroom and twin-net checks, the logic bench in Icarus, the d_cosim smoke run, then `signoff run` on every configuration in signoff/, both at once):
 
 ```
 make check
+```
+
+Write the datasheet (doc/datasheet.md with its plots in doc/datasheet/, and doc/results_table.md) from the last whole run of both configurations. It installs matplotlib into build/venv:
+
+```
+make datasheet
 ```
 
 The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLayout and OpenROAD, with the SKY130 PDK under PDK_ROOT. `.ci/run` runs the same checks from a clean clone.
@@ -96,13 +111,15 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells as xschem schematics (ota_core, bias, clkgen, tgate_in, tgate_fb, sw_vcm, strongarm); clkgen and strongarm are still typed out by the scripts in xschem/generate |
+| xschem | leaf cells as xschem schematics drawn with wires (ota_core, bias, clkgen, tgate_in, tgate_fb, sw_vcm, strongarm) |
+| layout | the Magic Tcl scripts that draw ota_core, bias and tgate_fb, the core's extraction script and its twin-net test |
 | spice | sample_gain, the stage, as hand-written SPICE |
-| rtl | sg_cal, the calibration logic, and its d_cosim wrapper |
+| rtl | sg_cal, the calibration logic, its d_cosim wrapper, and sg_model, the real-number model of the stage |
+| flow | the OpenROAD flow of sg_cal on sky130_fd_sc_hd |
 | benches | the sign-off benches, one per figure |
 | tests | unit tests, short block checks, the logic bench |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | sizing notes, design failures and the design review |
+| doc | the datasheet, sizing notes, design failures, the layout notes and the design review |
 
 ## CPU time
 

@@ -69,6 +69,12 @@ The smoke deck (tests/cosim_smoke.sp) runs the compiled wrapper through adc_brid
 | Icarus testbench | 85 passed, 0 failed, done on edge 33 in every case | 0.02 s |
 | Smoke deck at tt, 1.8 V | PASS, code 45, 33 cycles, done 6.45 us after rst_n, cal to done 1.0 cycle, ota_rst at 0 V when cal falls | 37 to 43 s, about 12 s of it loading the models |
 
+The logic bench (benches/logic.py, the rows logic_bench and logic_reset) runs sg_cal around the real-number model sg_model in Icarus (benches/sg_cal_model_tb.sv). 200 offsets drawn with a fixed seed from a 2.3 mV sigma, and two beyond the trim span, each meet a comparator model with its own offset and noise. Every case must raise done within 64 cycles, end within one code of the ideal one, keep the order of cal, ota_rst and cmp_clk, and hold its outputs for 16 cycles after done. The search keeps a bit only when cmp is low, so it ends on the code just below the zero crossing, and the calibrated residual lies between one step low and zero (mean -0.24 mV, sigma 0.14 mV from `python3 benches/logic.py`). The reset bench (benches/sg_cal_reset_tb.sv) starts every input at X and counts unknown outputs while and after reset is asserted, from power-up and in the middle of a search. The fault that keeps every trial bit gives 201 failures of 202 cases there.
+
+The flow script (flow/run.sh, the bench flow) takes sg_cal through the kit's stock OpenROAD flow on sky130_fd_sc_hd with the slow and fast Liberty corners and a 5 % derate in the SDC. In the whole run of the README's Results section (`signoff run signoff/sample_gain.toml`, bench flow) it placed 128 cells (24 flip-flops) at 33 % utilisation, with 157.7 ns of setup slack, 0.114 ns of hold slack and no routing violation.
+
+![routed sg_cal](../sg_cal_routed.png)
+
 A one-bit fault that keeps every trial bit, a swapped decision sign, two integrate cycles instead of three, ota_rst left high when cal falls, and an unknown trim reset value were each applied to a scratch copy, and the testbench failed on every one. The smoke deck, run on the copy with two integrate cycles, printed FAIL (code 19, 27 cycles). These runs are not kept as cases.
 
 ## Build and run
