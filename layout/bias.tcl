@@ -15,54 +15,6 @@ drc off
 source layout/lib.tcl
 load bias
 
-# ROUTING
-
-# Strips and gates reach m2 tracks inside their row. Each net has one m3
-# column that rises to the top edge and takes a via2 at every track of its
-# net that it crosses.
-set bias_tracks {}
-set bias_drops {}
-
-proc bias_track {net y left right {width 0.4}} {
-    global bias_tracks
-    paint_rect m2 $left [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]
-    lappend bias_tracks [list $net $y $left $right]
-}
-
-# strip or ring point taken straight up to m3
-proc bias_drop {net x y} {
-    global bias_drops
-    draw_via $x $y m1 m3
-    lappend bias_drops [list $net $x $y]
-}
-
-proc bias_columns {columns top_edge ports} {
-    global bias_tracks bias_drops
-    foreach {net x width} $columns {
-        set ys {}
-        foreach track $bias_tracks {
-            lassign $track track_net y left right
-            if {$track_net eq $net && $x >= $left && $x <= $right} {
-                draw_via $x $y m2 m3
-                lappend ys $y
-            }
-        }
-        foreach drop $bias_drops {
-            lassign $drop drop_net drop_x y
-            if {$drop_net eq $net && abs($drop_x - $x) < 0.01} {
-                lappend ys $y
-            }
-        }
-        if {$ys eq ""} {
-            error "column $net at $x meets nothing of its net"
-        }
-        set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
-        set half [expr {$width / 2.0}]
-        paint_rect m3 [expr {$x - $half}] $bottom [expr {$x + $half}] $top_edge
-        pin $net m3 $x [expr {$top_edge - 0.5}] [expr {[lsearch $ports $net] + 1}]
-    }
-}
-
 # ROWS
 
 # A row is one kit device of several fingers sharing diffusion. Strips drop
@@ -87,9 +39,9 @@ proc bias_row {name type w l x y strips gates tracks gate_net ring} {
             foreach side $ring {
                 draw_via $side [expr {$y + $offset}] m1 m2
             }
-            bias_track $net [expr {$y + $offset}] [lindex $ring 0] [lindex $ring 1]
+            cell_track $net [expr {$y + $offset}] [lindex $ring 0] [lindex $ring 1]
         } else {
-            bias_track $net [expr {$y + $offset}] $left $right
+            cell_track $net [expr {$y + $offset}] $left $right
         }
     }
 
@@ -106,7 +58,7 @@ proc bias_row {name type w l x y strips gates tracks gate_net ring} {
         }
         incr finger
     }
-    bias_track $gate_net $gate_y $left $right
+    cell_track $gate_net $gate_y $left $right
     return $geometry
 }
 
@@ -127,7 +79,7 @@ proc bias_diode {name type w l x y net drain_side ring_side} {
     }
     draw_wire m1 0.23 [list $gate_x [expr {$y + $contact}] $drain_x [expr {$y + $contact}] \
         $drain_x [expr {$y + $w / 2.0 - 0.1}]]
-    bias_drop $net $drain_x $y
+    cell_drop $net $drain_x $y
     draw_via $source_x $y m1 m2
     draw_via $ring_side $y m1 m2
     draw_wire m2 0.4 [list $source_x $y $ring_side $y]
@@ -193,14 +145,14 @@ draw_ring n {*}$pmos_ring
 # vss rises from the left side of the NMOS ring, vdd from the right side of
 # the PMOS ring.
 set top_edge [expr {[lindex $pmos_ring 3] + 2.0}]
-bias_drop vss [lindex $nmos_sides 0] [expr {$nmos_y + 1.2}]
-bias_drop vdd [lindex $pmos_sides 1] [expr {$pmos_y + 1.2}]
+cell_drop vss [lindex $nmos_sides 0] [expr {$nmos_y + 1.2}]
+cell_drop vdd [lindex $pmos_sides 1] [expr {$pmos_y + 1.2}]
 set columns [list vss [lindex $nmos_sides 0] 1.0]
 foreach {net x} $column_x {
     lappend columns $net $x 0.5
 }
 lappend columns vdd [lindex $pmos_sides 1] 1.0
-bias_columns $columns $top_edge $ports
+cell_columns $columns $top_edge $ports
 
 # WRITE
 

@@ -208,3 +208,50 @@ proc draw_ring {kind left bottom right top {metal {left right}}} {
         [expr {$right + $half}] [expr {$top + $half}]]
 }
 
+# CELL ROUTING
+
+# Strips and gates reach m2 tracks. Each net has one m3
+# column that rises to the top edge and takes a via2 at every track of its
+# net that it crosses.
+set cell_tracks {}
+set cell_drops {}
+
+proc cell_track {net y left right {width 0.4}} {
+    global cell_tracks
+    paint_rect m2 $left [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]
+    lappend cell_tracks [list $net $y $left $right]
+}
+
+# strip or ring point taken straight up to m3
+proc cell_drop {net x y} {
+    global cell_drops
+    draw_via $x $y m1 m3
+    lappend cell_drops [list $net $x $y]
+}
+
+proc cell_columns {columns top_edge ports} {
+    global cell_tracks cell_drops
+    foreach {net x width} $columns {
+        set ys {}
+        foreach track $cell_tracks {
+            lassign $track track_net y left right
+            if {$track_net eq $net && $x >= $left && $x <= $right} {
+                draw_via $x $y m2 m3
+                lappend ys $y
+            }
+        }
+        foreach drop $cell_drops {
+            lassign $drop drop_net drop_x y
+            if {$drop_net eq $net && abs($drop_x - $x) < 0.01} {
+                lappend ys $y
+            }
+        }
+        if {$ys eq ""} {
+            error "column $net at $x meets nothing of its net"
+        }
+        set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+        set half [expr {$width / 2.0}]
+        paint_rect m3 [expr {$x - $half}] $bottom [expr {$x + $half}] $top_edge
+        pin $net m3 $x [expr {$top_edge - 0.5}] [expr {[lsearch $ports $net] + 1}]
+    }
+}

@@ -15,54 +15,6 @@ drc off
 source layout/lib.tcl
 load tgate_fb
 
-# ROUTING
-
-# Strips and gates reach m2 tracks across their ring. Each net has one m3
-# column that rises to the top edge and takes a via2 at every track of its
-# net that it crosses.
-set tgate_tracks {}
-set tgate_drops {}
-
-proc tgate_track {net y left right {width 0.4}} {
-    global tgate_tracks
-    paint_rect m2 $left [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]
-    lappend tgate_tracks [list $net $y $left $right]
-}
-
-# ring point taken straight up to m3
-proc tgate_drop {net x y} {
-    global tgate_drops
-    draw_via $x $y m1 m3
-    lappend tgate_drops [list $net $x $y]
-}
-
-proc tgate_columns {columns top_edge ports} {
-    global tgate_tracks tgate_drops
-    foreach {net x width} $columns {
-        set ys {}
-        foreach track $tgate_tracks {
-            lassign $track track_net y left right
-            if {$track_net eq $net && $x >= $left && $x <= $right} {
-                draw_via $x $y m2 m3
-                lappend ys $y
-            }
-        }
-        foreach drop $tgate_drops {
-            lassign $drop drop_net drop_x y
-            if {$drop_net eq $net && abs($drop_x - $x) < 0.01} {
-                lappend ys $y
-            }
-        }
-        if {$ys eq ""} {
-            error "column $net at $x meets nothing of its net"
-        }
-        set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
-        set half [expr {$width / 2.0}]
-        paint_rect m3 [expr {$x - $half}] $bottom [expr {$x + $half}] $top_edge
-        pin $net m3 $x [expr {$top_edge - 0.5}] [expr {[lsearch $ports $net] + 1}]
-    }
-}
-
 # DEVICES
 
 # Strips drop onto the m2 track of their net. Gates rise on m1 to a track
@@ -82,7 +34,7 @@ proc tgate_device {name type w l y strips gate_net tracks span} {
         draw_via $strip_x [expr {$y + [dict get $tracks $net]}] m1 m2
     }
     foreach {net offset} $tracks {
-        tgate_track $net [expr {$y + $offset}] $left $right
+        cell_track $net [expr {$y + $offset}] $left $right
     }
 
     # gates
@@ -106,7 +58,7 @@ proc tgate_device {name type w l y strips gate_net tracks span} {
         incr finger
     }
     foreach gate_y [dict values $sides] {
-        tgate_track $gate_net $gate_y $left $right
+        cell_track $gate_net $gate_y $left $right
     }
     return $geometry
 }
@@ -138,9 +90,9 @@ draw_ring n {*}$pmos_ring
 set top_edge [expr {[lindex $pmos_ring 3] + 2.0}]
 set left_side [expr {-$ring_half - 0.085}]
 set right_side [expr {$ring_half + 0.085}]
-tgate_drop vss $left_side $nmos_y
-tgate_drop vdd $right_side $pmos_y
-tgate_columns [list vss $left_side 1.0 en -2.8 0.5 a -1.0 0.5 b 1.0 0.5 enb 2.8 0.5 \
+cell_drop vss $left_side $nmos_y
+cell_drop vdd $right_side $pmos_y
+cell_columns [list vss $left_side 1.0 en -2.8 0.5 a -1.0 0.5 b 1.0 0.5 enb 2.8 0.5 \
     vdd $right_side 1.0] $top_edge $ports
 
 # WRITE
