@@ -37,7 +37,7 @@ A higher trim code makes v(outp) - v(outn) more positive. sg_cal keeps a trial b
 
 ## Results
 
-The table below is written by `make datasheet` (scripts/datasheet.py) from one whole run of `signoff run signoff/sample_gain.toml` and `signoff run signoff/ota_core.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Every stage bench simulates ota_core, bias and tgate_fb as extracted from their layouts (capacitance only) and the other cells from their schematics; dc_gain comes from the core's own configuration, where every cell of its bench is drawn. Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. Both runs end in SIGNOFF PASS. doc/datasheet.md has the minimum, typical and maximum of every row, the model's parameters and the plots.
+The table below is written by `make datasheet` (scripts/datasheet.py) from the whole run that `.ci/run` made on a clean clone of commit 12b7d88 (`signoff run signoff/sample_gain.toml` and `signoff run signoff/ota_core.toml`) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Every stage bench simulates ota_core, bias and tgate_fb as extracted from their layouts (capacitance only) and the other cells from their schematics; dc_gain comes from the core's own configuration, where every cell of its bench is drawn. Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. Both runs end in SIGNOFF PASS. doc/datasheet.md has the minimum, typical and maximum of every row, the model's parameters and the plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,8 +46,8 @@ The table below is written by `make datasheet` (scripts/datasheet.py) from one w
 | cm_phase_margin | at least 45 | 47.43 | 46.15 | 52.35 | 48.38 | deg | met, drawn cells extracted |
 | settling | at most 0.05 | 0.01459 | 0.0007995 | 0.03139 | 0.01979 | % | met, drawn cells extracted |
 | noise | at most 400 | 311.7 | 261.7 | 342.5 | 394.7 | uVrms | met, drawn cells extracted |
-| offset | at least -1.5, at most 1.5 | -0.5867 to 0.08984 | -1.252 to 0.5296 | -0.7298 to 0.3602 | -0.6857 to 0.2083 | mV | met, drawn cells extracted |
-| offset_before_trim | no limit | -5.110 to 7.125 | -4.881 to 6.798 | -5.173 to 7.164 | -5.337 to 7.459 | mV | measured, drawn cells extracted (stretch) |
+| offset | at least -1.5, at most 1.5 | -0.5859 to 0.08848 | -1.253 to 0.5305 | -0.7296 to 0.3602 | -0.6847 to 0.2065 | mV | met, drawn cells extracted |
+| offset_before_trim | no limit | -5.107 to 7.121 | -4.881 to 6.797 | -5.174 to 7.164 | -5.336 to 7.457 | mV | measured, drawn cells extracted (stretch) |
 | calibration_cycles | at most 64 | 33 | 33 | 33 | 33 | cycles | met, drawn cells extracted |
 | trim_span | at least 15 | 15.43 | 15.24 | 15.53 | 15.59 | mV | met |
 | trim_step | at most 0.5 | 0.4924 | 0.4869 | 0.4956 | 0.4980 | mV | met |
@@ -123,17 +123,23 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 ## CPU time
 
-The per-bench times below were measured on the first cut with `/usr/bin/time signoff sim signoff/sample_gain.toml BENCH --corner tt -j 1`. They are not remeasured on the present design, except openloop, which now takes 140 s at tt. Every point of its DC sweeps needs gmin stepping under the simulator's hsa mode because of the static loop that sets vref2, so its sweeps were shortened to about 700 points. The whole run of the Results section took 29 minutes of wall time on 8 cores that other simulations shared. `.ci/run` on a clean clone with an empty HOME (the tests, then `signoff run` on both configurations) took 29.3 minutes of wall time and 149 CPU-minutes, measured with /usr/bin/time while the seed runs outside CI shared the machine. That is over the plan's 120 CPU-minutes, so on two cores CI would take about 75 minutes.
+`.ci/run` on a clean clone of commit 12b7d88 with an empty HOME (the build with the layouts, the tests one after another, then `signoff run` on both configurations at once) took 33.4 minutes of wall time and 199 CPU-minutes (11,858 s user and 89 s system), measured with /usr/bin/time -v on 8 cores, which other work shared for about a minute (a layout rebuild and its checks). 199 CPU-minutes are 25 minutes on 8 cores; the wall time was longer because the tests ran one after another for about 9 minutes before signoff started. The tests now run four at a time (scripts/run_tests.sh).
 
-| Bench | Runs in CI | CPU of one run (first cut) |
+The wall time of each bench run in that CI run, summed over its runs (the runs shared the cores, so each is longer than it would be alone):
+
+| Bench | Runs | Sum of run times |
 |---|---|---|
-| openloop | 4 | 164 s |
-| loop | 4, and 4 for a planted fault | 8 s |
-| settling | 4 | 58 s |
-| noise | 4 | 4 s |
-| trim | 4 | 6 s |
-| trim_search | 40 | 55 s |
-| calibration | 4, 2 mismatch samples at tt, 2 for a planted fault | 96 s |
-| function | 4 | 30 s |
-| startup | 4 | 29 s |
+| trim_search | 40 | 78.6 min |
+| calibration | 6 | 30.7 min |
+| settling | 4 | 13.0 min |
+| openloop | 4 | 9.6 min |
+| model | 4 | 9.0 min |
+| loop | 4 | 6.9 min |
+| function | 4 | 5.9 min |
+| startup | 4 | 5.7 min |
+| trim | 4 | 2.9 min |
+| noise | 4 | 2.1 min |
+| flow | 1 | 1.1 min |
+| logic | 1 | 0.1 min |
 
+The extracted core makes every transient about three times slower than on the schematics, so trim_search, with ten mismatch samples at four corners, takes half of the run. Its transient runs with a 4 ns step bound, which moved the offsets of tt sample 1 by under 3 uV and saved a third of its time. The open-loop bench reads the gain in three short windows (at both ends of the swing and in the middle), because every point of its DC sweeps needs gmin stepping under the simulator's hsa mode.

@@ -63,8 +63,8 @@ Every figure below comes from one whole run of `signoff run signoff/sample_gain.
 | cm_phase_margin | at least 45 | 46.15 | 47.43 | 52.35 | deg | extracted and schematic |
 | settling | at most 0.05 | 0.0007995 | 0.01459 | 0.03139 | % | extracted and schematic |
 | noise | at most 400 | 261.7 | 311.7 | 394.7 | uVrms | extracted and schematic |
-| offset | at least -1.5, at most 1.5 | -1.252 | -0.2484 | 0.5296 | mV | extracted and schematic |
-| offset_before_trim (stretch) | no limit | -5.337 | 1.007 | 7.459 | mV | extracted and schematic |
+| offset | at least -1.5, at most 1.5 | -1.253 | -0.2487 | 0.5305 | mV | extracted and schematic |
+| offset_before_trim (stretch) | no limit | -5.336 | 1.007 | 7.457 | mV | extracted and schematic |
 | calibration_cycles | at most 64 | 33 | 33 | 33 | cycles | extracted and schematic |
 | trim_span | at least 15 | 15.24 | 15.43 | 15.59 | mV | extracted |
 | trim_step | at most 0.5 | 0.4869 | 0.4924 | 0.4980 | mV | extracted |

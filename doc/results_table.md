@@ -6,8 +6,8 @@
 | cm_phase_margin | at least 45 | 47.43 | 46.15 | 52.35 | 48.38 | deg | met, drawn cells extracted |
 | settling | at most 0.05 | 0.01459 | 0.0007995 | 0.03139 | 0.01979 | % | met, drawn cells extracted |
 | noise | at most 400 | 311.7 | 261.7 | 342.5 | 394.7 | uVrms | met, drawn cells extracted |
-| offset | at least -1.5, at most 1.5 | -0.5867 to 0.08984 | -1.252 to 0.5296 | -0.7298 to 0.3602 | -0.6857 to 0.2083 | mV | met, drawn cells extracted |
-| offset_before_trim | no limit | -5.110 to 7.125 | -4.881 to 6.798 | -5.173 to 7.164 | -5.337 to 7.459 | mV | measured, drawn cells extracted (stretch) |
+| offset | at least -1.5, at most 1.5 | -0.5859 to 0.08848 | -1.253 to 0.5305 | -0.7296 to 0.3602 | -0.6847 to 0.2065 | mV | met, drawn cells extracted |
+| offset_before_trim | no limit | -5.107 to 7.121 | -4.881 to 6.797 | -5.174 to 7.164 | -5.336 to 7.457 | mV | measured, drawn cells extracted (stretch) |
 | calibration_cycles | at most 64 | 33 | 33 | 33 | 33 | cycles | met, drawn cells extracted |
 | trim_span | at least 15 | 15.43 | 15.24 | 15.53 | 15.59 | mV | met |
 | trim_step | at most 0.5 | 0.4924 | 0.4869 | 0.4956 | 0.4980 | mV | met |
