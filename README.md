@@ -69,7 +69,7 @@ Every planted fault is caught in that run: Ahuja capacitors crossed to the other
 
 The headroom of every saturated device of ota_core and bias is checked on the schematics by `make test` at ss_cold and ss_hot (benches/headroom.sp, at least 50 mV at mid swing), because the extracted netlist renumbers the devices. The twin nets of the core's halves (x1p and x1n, sa and sb, outp and outn) match in extracted capacitance within 2 %, also a test of `make test`.
 
-Outside CI, and still on the schematics before the core was drawn, the shortest benches were run once at the crossings (ss at -40 C and 1.62 V with low passives, ff at 125 C and 1.62 V, tt at 125 C and 1.62 V with high passives) by `make crossings`, and every limit held there; the tightest was cm_phase_margin at 48.4 deg (doc/crossings.md). The ten-seed spreads of `make seeds-startup-loop` and `make seeds-trim` (doc/seeds/, also on the schematics) show a startup error up to 34.8 mV at ff_hot, every seed's largest trim step above 0.5 mV and two seeds' span below 15 mV, although the calibrated offset row is met. Both stand in signoff/pending.
+Outside CI, and still on the schematics before the core was drawn, the shortest benches were run once at the crossings (ss at -40 C and 1.62 V with low passives, ff at 125 C and 1.62 V, tt at 125 C and 1.62 V with high passives) by `make crossings`, and every limit held there; the tightest was cm_phase_margin at 48.4 deg (doc/crossings.md). The ten-seed spreads of `make seeds-startup-loop` and `make seeds-trim` (doc/seeds/, also on the schematics) show a startup error up to 34.8 mV at ff_hot, every seed's largest trim step above 0.5 mV and two seeds' span below 15 mV, although the calibrated offset row is met. Both stand in signoff/pending; three attempts on the trim step are recorded in doc/seeds/trim_attempts.md.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz, at trim codes 0, 32 and 63, the worst reported. At ff_hot it has 1.3 % of margin, the tightest figure of the design (doc/failures/ota_settling_extracted.md).
 
@@ -123,7 +123,7 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 ## CPU time
 
-`.ci/run` on a clean clone of commit 12b7d88 with an empty HOME (the build with the layouts, the tests one after another, then `signoff run` on both configurations at once) took 33.4 minutes of wall time and 199 CPU-minutes (11,858 s user and 89 s system), measured with /usr/bin/time -v on 8 cores, which other work shared for about a minute (a layout rebuild and its checks). 199 CPU-minutes are 25 minutes on 8 cores; the wall time was longer because the tests ran one after another for about 9 minutes before signoff started. The tests now run four at a time (scripts/run_tests.sh).
+`.ci/run` on a clean clone of commit 12b7d88 with an empty HOME (the build with the layouts, the tests one after another, then `signoff run` on both configurations at once) took 33.4 minutes of wall time and 199 CPU-minutes (11,858 s user and 89 s system), measured with /usr/bin/time -v on 8 cores, which other work shared for about a minute (a layout rebuild and its checks). 199 CPU-minutes are 25 minutes on 8 cores; the wall time was longer because the tests ran one after another for about 9 minutes before signoff started. The tests now run four at a time (scripts/run_tests.sh). `.ci/run` on a clean clone of the next commit, 9ca3d95, took 31.3 minutes of wall time and 191 CPU-minutes, while three short trim simulations of about 10 minutes shared the cores; both configurations ended in SIGNOFF PASS again.
 
 The wall time of each bench run in that CI run, summed over its runs (the runs shared the cores, so each is longer than it would be alone):
 
