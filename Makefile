@@ -92,10 +92,12 @@ stage: all
 	signoff sim signoff/sample_gain.toml function --corner tt
 
 # MISMATCH SPREAD
-# Long runs, outside CI. SEED_CORNERS, SEED_SAMPLES and SEED_OUT narrow a trial run.
+# Long runs, outside CI. SEED_CORNERS, SEED_SAMPLES and SEED_OUT narrow a trial run; SEED_JOBS
+# sets how many simulations run at once.
 SEED_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 SEED_SAMPLES ?= 10
-SPREAD = python3 benches/seed_spread.py --corners $(SEED_CORNERS) --samples $(SEED_SAMPLES)
+SEED_JOBS ?= 2
+SPREAD = python3 benches/seed_spread.py --corners $(SEED_CORNERS) --samples $(SEED_SAMPLES) --jobs $(SEED_JOBS)
 
 seeds-startup-loop: all
 	$(SPREAD) --out $(or $(SEED_OUT),doc/seeds/startup_loop.md) \

@@ -4,6 +4,7 @@ import math
 import statistics
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import stagesim
@@ -40,6 +41,13 @@ def spread(values):
     return min(values), max(values), statistics.fmean(values), sigma
 
 
+def drawn_cells(config):
+    """The cells that the configuration simulates from their extracted layouts."""
+    with open(stagesim.ROOT / config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return [cell["name"] for cell in cells if cell.get("layout")]
+
+
 def table(rows, samples):
     lines = ["| Figure | Corner | Samples | Least | Greatest | Mean | Sigma |", "|---|---|---|---|---|---|---|"]
     for bench, name, corner, values in rows:
@@ -71,6 +79,7 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--samples", type=int, default=10)
     parser.add_argument("--runs", default="build/seeds", help="folder for signoff's runs")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
     parser.add_argument("wanted", nargs="+", help="BENCH:FIGURE,FIGURE")
     args = parser.parse_args()
     wanted = parse_wanted(args.wanted)
@@ -78,12 +87,15 @@ def main():
     corners = args.corners.split(",")
     runs = Path(args.runs) / "_".join(benches)
 
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", args.corners, "--samples", str(args.samples), "-j", "2", "--out", str(runs)]
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", args.corners, "--samples", str(args.samples), "-j", str(args.jobs), "--out", str(runs)]
     done = subprocess.run(command, cwd=stagesim.ROOT)
     rows, missing = collect(stagesim.ROOT / runs, wanted, corners, args.samples)
 
+    drawn = drawn_cells(CONFIG)
+    cells = (f"with {', '.join(drawn)} extracted from their layouts (capacitance only) and the other cells "
+             "from their schematics") if drawn else "on the schematics"
     text = [f"# Mismatch spread of {', '.join(benches)}", "",
-            f"Seeds 1 to {args.samples} at each corner, on the schematics, from `{' '.join(command)}`.", "",
+            f"Seeds 1 to {args.samples} at each corner, {cells}, from `{' '.join(command)}`.", "",
             table(rows, args.samples), ""]
     if missing:
         text += ["Samples without a finite figure:", "", *[f"- {line}" for line in missing], ""]

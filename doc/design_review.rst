@@ -116,16 +116,21 @@ changed, and the changed plan was reviewed again in the same way.
    * - A replica reference at other drain voltages or another ratio
        leaves a fixed output common-mode error (+33.7 mV at ff_hot).
      - serious
-     - vref2 is the gate of a half-circuit replica, one finger of the
-       load over one finger of the driver, whose common drain a static
-       loop with a Miller capacitor holds at vcm.
-     - startup row at every corner (vocm_error_mv beside settle_us).
+     - vref2 is the gate of a half-circuit replica, two fingers of the
+       load over two fingers of the driver, whose common drain a static
+       loop with a Miller capacitor holds at vcm. The plan put the
+       replica driver's gate at vref1; it sits on x1p and x1n (one
+       finger each), so the first stage's own common-mode error no
+       longer reaches the outputs (design-failure note on the output
+       common mode following x1).
+     - startup row at every corner (vocm_error_mv beside settle_us);
+       make seeds-startup-loop over the ten seeds.
    * - The CMFB switches (W 0.42 and 0.84 um, L 0.15 um) were 2.45 MOhm
        at 0.9 V at ss_cold.
      - serious
      - Every output CMFB switch is a transmission gate of
        nfet_01v8_lvt (0.42 um) and pfet_01v8_lvt (1 um), both L = 0.35 um.
-     - tests/tgate_ron.sp, the CMFB gate's time constant with 114 fF
+     - tests/tgate_ron.sp, the CMFB gate's time constant with 170 fF
        under 5 ns; startup row at ss_cold.
    * - The trim step follows neither process nor temperature (0.650 mV at
        ff_hot), because the unit current comes from the bias.

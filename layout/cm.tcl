@@ -174,6 +174,27 @@ proc cm_width {net} {
 }
 
 # Signal stubs stay 1.5 apart edge to edge, other third metal 0.6.
+# A column close to, but not on, a device pin of its own net would leave a
+# notch between their second-metal pads.
+proc cm_near_own_pin {net x} {
+    global cm_plan
+    foreach row {nmos pmos} {
+        foreach device $cm_plan(devices,$row) {
+            set origin [dict get $device x]
+            foreach {offsets nets} [list [dict get $device gates] [dict get $device gate_nets] \
+                    [dict get $device strips] [dict get $device strip_nets]] {
+                foreach offset $offsets pin $nets {
+                    set distance [expr {abs($x - $origin - $offset)}]
+                    if {$pin eq $net && $distance > 0.01 && $distance < 0.5} {
+                        return 1
+                    }
+                }
+            }
+        }
+    }
+    return 0
+}
+
 proc cm_clear {net x columns} {
     global cm_plan
     dict for {other position} $columns {
@@ -305,9 +326,9 @@ proc cm_draw {} {
     # of the two pairs take the net of their strips (ea, vref2) on the gate.
     set nmos_row {
         {
+            error_tail sky130_fd_pr__nfet_01v8 4.5 2 2 {et vss st} {vbn vbn}
             error_pair sky130_fd_pr__nfet_01v8_lvt 4 1 6
                 {ea ea et eb et ea ea} {ea x1p vref1 vref1 x1n ea}
-            error_tail sky130_fd_pr__nfet_01v8 4.5 2 2 {et vss st} {vbn vbn}
             static_pair sky130_fd_pr__nfet_01v8_lvt 4 1 6
                 {vref2 vref2 st sg st vref2 vref2} {vref2 vcm r2d r2d vcm vref2}
             fixed_sink sky130_fd_pr__nfet_01v8 5.3 2 1 {cmn vss} {vbn}
@@ -320,14 +341,14 @@ proc cm_draw {} {
             error_sink sky130_fd_pr__nfet_01v8 4 4 2 {ebd vss cmn} {ebd ebd}
             cmn_diode sky130_fd_pr__nfet_01v8 2.8 3 1 {cmn dcm} {cmn}
             replica1_sink sky130_fd_pr__nfet_01v8 1.45 0.5 1 {vref1 vss} {vref1}
-            replica2_sink sky130_fd_pr__nfet_01v8 4.75 0.5 1 {r2d vss} {vref1}
+            replica2_sink sky130_fd_pr__nfet_01v8 4.75 0.5 2 {vss r2d vss} {x1p x1n}
         }
     }
     set pmos_row {
         {
             error_load_a sky130_fd_pr__pfet_01v8_lvt 4 2 2 {cmn vdd ea} {ea ea}
             error_load_b sky130_fd_pr__pfet_01v8_lvt 4 2 2 {eb vdd ebd} {eb eb}
-            fixed_source sky130_fd_pr__pfet_01v8 6.7 2 1 {cmn vdd} {vbp}
+            fixed_source sky130_fd_pr__pfet_01v8 6.25 2 1 {cmn vdd} {vbp}
         } {
             switches_p_b sky130_fd_pr__pfet_01v8_lvt 1 0.35 2 {vref2 tp vctl} {cm1b cm2b}
             switches_out_b sky130_fd_pr__pfet_01v8_lvt 1 0.35 4
@@ -336,7 +357,7 @@ proc cm_draw {} {
         } {
             replica1_source sky130_fd_pr__pfet_01v8 1.85 1 1 {vref1 vdd} {vbp}
             static_load sky130_fd_pr__pfet_01v8_lvt 2 1 2 {sg vdd vref2} {sg sg}
-            replica2_source sky130_fd_pr__pfet_01v8_lvt 5.375 0.5 2 {r2d vdd r2d} {vref2 vref2}
+            replica2_source sky130_fd_pr__pfet_01v8_lvt 10.75 0.5 2 {r2d vdd r2d} {vref2 vref2}
         }
     }
 
@@ -354,20 +375,23 @@ proc cm_draw {} {
 
     # CAPACITOR PLAN
 
-    # C_vctl lies in one row along the bottom with its vdd plates abutted.
+    # C_vctl lies in two rows of four along the bottom with its vdd plates
+    # abutted.
     # The sense, switched and replica capacitors form a second row, mirrored,
     # and reach the channel above them on fourth metal.
     set vctl_unit 13.93
     set vctl_left 3.5
     set vctl_pitch [expr {$vctl_unit + 1.86}]
+    # The switched capacitors sit at the ends, so the outp and outn columns
+    # leave room for the x1p and x1n columns mirrored about the error pair.
     set second_row {
+        C_swp 8.45 tp bp 0
         C_senp 9.85 outp vctl 0
-        C_swp 6.9 tp bp 0
         C_r2c 10 r2d vref2 0
-        C_swn 6.9 tn bn 1
         C_senn 9.85 outn vctl 1
+        C_swn 8.45 tn bn 1
     }
-    set second_gap 2.0
+    set second_gap 1.5
     set second_width [expr {-$second_gap}]
     foreach {name unit top bottom flip} $second_row {
         set second_width [expr {$second_width + $unit + 1.86 + $second_gap}]
@@ -409,13 +433,16 @@ proc cm_draw {} {
     while {![cm_clear x1p [expr {$pair_x - $reach}] $columns]
            || ![cm_clear x1n [expr {$pair_x + $reach}] $columns]} {
         set reach [expr {$reach + 0.05}]
+        if {$pair_x - $reach < [dict get $columns vdd] + 1.85} {
+            error "no room for the x1p and x1n columns about the error pair"
+        }
     }
     dict set columns x1p [ongrid [expr {$pair_x - $reach}]]
     dict set columns x1n [ongrid [expr {$pair_x + $reach}]]
 
     set x 3.0
     foreach net {cm1 cm1b ea sg vbn vcm cmn dcm ebd eb vref1 vbp cm2b cm2} {
-        while {![cm_clear $net $x $columns]} {
+        while {![cm_clear $net $x $columns] || [cm_near_own_pin $net $x]} {
             set x [expr {$x + 0.05}]
         }
         if {$x > $width - 4.0} {
@@ -461,7 +488,8 @@ proc cm_draw {} {
 
     # HEIGHTS
 
-    set vctl_y [expr {0.2 + $vctl_unit / 2.0 + 0.2}]
+    # vctl_y is the upper row; the lower row sits one pitch below it.
+    set vctl_y [expr {0.2 + $vctl_unit / 2.0 + 0.2 + $vctl_pitch}]
     set bar_y [expr {$vctl_y + $vctl_unit / 2.0 + 1.2}]
     set second_top [expr {$bar_y + 1.7 + 10.4}] ;# C_r2c is the tallest unit
     set cm_plan(base,capacitors) [expr {$second_top + 1.6}]
@@ -516,18 +544,24 @@ proc cm_draw {} {
     # C_VCTL
 
     set vctl_tops {}
-    for {set index 0} {$index < 4} {incr index} {
-        set x [expr {$vctl_left + ($index + 0.5) * $vctl_pitch}]
-        set cap [place_capacitor C_vctl_$index $vctl_unit $vctl_unit $x $vctl_y]
+    # The lower row's plates rise to the bar over the upper row's plates,
+    # which are vctl too.
+    set vctl_rows [list [expr {$vctl_y - $vctl_pitch}] $vctl_y]
+    for {set index 0} {$index < 8} {incr index} {
+        set x [expr {$vctl_left + ($index % 4 + 0.5) * $vctl_pitch}]
+        set y [lindex $vctl_rows [expr {$index / 4}]]
+        set cap [place_capacitor C_vctl_$index $vctl_unit $vctl_unit $x $y]
         set plate [dict get $cap centre]
         lappend vctl_tops $plate
-        draw_wire m4 1.0 [list $plate [expr {$vctl_y + $vctl_unit / 2.0 - 0.5}] $plate $bar_y]
+        draw_wire m4 1.0 [list $plate [expr {$y + $vctl_unit / 2.0 - 0.5}] $plate $bar_y]
     }
     draw_wire m4 1.0 [list [lindex $vctl_tops 0] $bar_y $cm_plan(riser) $bar_y] "" m3
 
     # abutted vdd plates to the vdd column
     set vdd_x [dict get $columns vdd]
-    paint_rect m3 $vdd_x [expr {$vctl_y - 1.0}] [expr {$vctl_left + 0.1}] [expr {$vctl_y + 1.0}]
+    foreach y $vctl_rows {
+        paint_rect m3 $vdd_x [expr {$y - 1.0}] [expr {$vctl_left + 0.1}] [expr {$y + 1.0}]
+    }
 
     # SECOND CAPACITOR ROW
 
@@ -545,7 +579,7 @@ proc cm_draw {} {
 
     # TRACKS, STUBS AND COLUMNS
 
-    set column_ends [dict create vdd [list $vctl_y $vctl_y]]
+    set column_ends [dict create vdd [list [lindex $vctl_rows 0] $vctl_y]]
     foreach channel $cm_plan(channels) {
         set tracks $cm_plan(tracks,$channel)
         dict for {net track} $tracks {

@@ -161,12 +161,14 @@ def rule_of(limit, limits):
     raise KeyError(f"no row {limit}")
 
 
-def document(results, limits):
+def document(results, limits, drawn):
     names = [crossing["name"] for crossing in CROSSINGS]
+    cells = (f"with {', '.join(drawn)} extracted from their layouts (capacitance only) and the other cells from "
+             "their schematics") if drawn else "on the schematics"
     lines = ["# Crossings", "",
              "The stage is signed off at tt, ss_cold, ss_hot and ff_hot. The ranges of the specification also allow "
              "crossings that none of those corners holds, so we ran the shortest bench of every block once at three "
-             "of them, outside CI, on the schematics. The test decks of the switches, clkgen and strongarm were run "
+             f"of them, outside CI, {cells}. The test decks of the switches, clkgen and strongarm were run "
              "as scratch benches of `signoff sim`, because tests/run_deck.sh names one of the kit's library sections, "
              "and those pair ss and ff transistors with typical passives only.", "",
              "| Crossing | Process | Supply | Temperature | Res and cap |", "|---|---|---|---|---|"]
@@ -175,7 +177,7 @@ def document(results, limits):
               "A limit named by a row is the specification's, judged by signoff at the crossing. The power row is "
               "bound at the typical corner only, so its verdict here is for reference. Every figure of a test deck "
               "is held to the deck's own limits before it prints PASS or FAIL. Note that the switches hold no passive "
-              "devices, and tgate_ron takes the CMFB time constant with 114 fF (the high capacitance corner) "
+              "devices, and tgate_ron takes the CMFB time constant with 170 fF (the high capacitance corner) "
               "whatever the corner, so its ss_cold_low_passives figures are those of the ss_cold test in CI.", "",
               f"| Block | Figure | Unit | Limit | {' | '.join(names)} |", "|---|---|---|---|" + "---|" * len(names)]
     for block, bench, name, unit, scale, limit in FIGURES:
@@ -219,7 +221,8 @@ def main():
             problems.append(f"{crossing['name']}: signoff sim exited {done.returncode}")
         results[crossing["name"]] = {"command": command, "exit": done.returncode, "cells": cells, "problems": problems}
 
-    text, problems = document(results, limits)
+    drawn = [cell["name"] for cell in project.get("cell", []) if cell.get("layout")]
+    text, problems = document(results, limits, drawn)
     Path(args.out).write_text(text)
     print(text)
     # signoff exits 1 when a row is missed, which is a result here.

@@ -43,12 +43,12 @@ let r_vcm = 10m / (-i(vdrop_vcm))
 meas dc ron_vcm_max max r_vcm
 set ron_vcm = $&ron_vcm_max
 
-* The switched capacitor is a 6.9 um MIM capacitor at the high capacitance
-* corner (114 fF), which the nominal models of this test do not apply.
+* The switched capacitor is an 8.45 um MIM capacitor at the high capacitance
+* corner (170 fF), which the nominal models of this test do not apply.
 dc vswitch 0.3 1.1 0.005
 let r_cm = 10m / (-i(vdrop_cm))
 meas dc ron_cm_max max r_cm
-let tau_cm = ron_cm_max * 114f
+let tau_cm = ron_cm_max * 170f
 echo "tau_cm = $&tau_cm"
 set tau = $&tau_cm
 

@@ -69,7 +69,7 @@ Every planted fault is caught in that run: Ahuja capacitors crossed to the other
 
 The headroom of every saturated device of ota_core and bias is checked on the schematics by `make test` at ss_cold and ss_hot (benches/headroom.sp, at least 50 mV at mid swing), because the extracted netlist renumbers the devices. The twin nets of the core's halves (x1p and x1n, sa and sb, outp and outn) match in extracted capacitance within 2 %, also a test of `make test`.
 
-Outside CI, and still on the schematics before the core was drawn, the shortest benches were run once at the crossings (ss at -40 C and 1.62 V with low passives, ff at 125 C and 1.62 V, tt at 125 C and 1.62 V with high passives) by `make crossings`, and every limit held there; the tightest was cm_phase_margin at 48.4 deg (doc/crossings.md). The ten-seed spreads of `make seeds-startup-loop` and `make seeds-trim` (doc/seeds/, also on the schematics) show a startup error up to 34.8 mV at ff_hot, every seed's largest trim step above 0.5 mV and two seeds' span below 15 mV, although the calibrated offset row is met. Both stand in signoff/pending; three attempts on the trim step are recorded in doc/seeds/trim_attempts.md.
+Outside CI, with ota_core, bias and tgate_fb extracted as in the benches, the shortest benches were run once at the crossings (ss at -40 C and 1.62 V with low passives, ff at 125 C and 1.62 V, tt at 125 C and 1.62 V with high passives) by `make crossings`, and every limit held there; the closest to its limit was trim_step at 0.4953 mV at ff, 125 C, 1.62 V (doc/crossings.md). The ten-seed spreads of `make seeds-startup-loop` and `make seeds-trim` (doc/seeds/) hold the startup error within 16.3 mV and the common-mode margin at 49.6 deg or more over all 40 samples, but every seed's largest trim step is above 0.5 mV and 12 of 40 spans fall below 15 mV, although the calibrated offset row is met. The trim spread stands in signoff/pending, with three attempts recorded in doc/seeds/trim_attempts.md.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz, at trim codes 0, 32 and 63, the worst reported. At ff_hot it has 1.3 % of margin, the tightest figure of the design (doc/failures/ota_settling_extracted.md).
 

@@ -8,13 +8,13 @@ The picture is written by `make layout-png` (scripts/layout_png.py with the kit'
 
 ## Floorplan
 
-| Part | Cell | Size (um) | Contents |
+| Part | Cell | Bounding box (um) | Contents |
 |---|---|---|---|
-| trim DAC | ota_trim | 94.2 x 144.5 | divider and C_tfilt at the bottom, the input-pair replica and its mirror, the unit array, the cascode row and the bit slices at the top |
+| trim DAC | ota_trim | 94.1 x 144.4 | divider and C_tfilt at the bottom, the input-pair replica and its mirror, the unit array, the cascode row and the bit slices at the top |
 | signal path | ota_sig | 70.5 x 161.0 | input pair, tail, folding sources and cascodes, sinks, second stage and reset switches in the centre column, x1 and output capacitors in a column on each side, Ahuja capacitors below |
-| common-mode control | ota_cm | 69.5 x 70.4 | C_vctl row, the sense and switched capacitors, an NMOS row and a PMOS row with the error amplifier, the static loop, the replicas and the CMFB switches |
+| common-mode control | ota_cm | 69.0 x 91.2 | two C_vctl rows, the sense and switched capacitors, an NMOS row and a PMOS row with the error amplifier, the static loop, the replicas and the CMFB switches |
 
-The whole core is 242.2 x 194.5 um. signoff's area figure is 47,110 um2, well over the plan's 25,000 um2 budget, so the area stays on the pending list. The trim part is the largest, and the common-mode part is less than half as tall as the signal path, which leaves the space below it empty. The parts' top edges are aligned under the channel, so every stub into it is short.
+The bounding boxes are read from the GDS of `make layout` with KLayout. The whole core is 242.2 x 194.5 um. signoff's area figure is 47,110 um2, well over the plan's 25,000 um2 budget, so the area stays on the pending list. The trim part is the largest, and the common-mode part is little more than half as tall as the signal path, which leaves the space below it empty. The parts' top edges are aligned under the channel, so every stub into it is short.
 
 - The signal path is mirrored about one vertical axis. The input pair is ABBA over BAAB with end dummies, the folding sources, both cascodes and the sinks are interdigitated with end dummies, and each half's driver and load sit beside its own capacitors.
 - The 63 trim units, the 82 reference units and 62 dummy units form one array of 9 x 23 cells. Bit 0 is the centre cell, every bit is mirrored about the centre row and column, and the outer ring holds dummies.

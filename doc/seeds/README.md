@@ -1,16 +1,16 @@
 # Mismatch spreads
 
-The files in this folder are written by `make seeds-trim` and `make seeds-startup-loop`, which run benches/seed_spread.py over seeds 1 to 10 at tt, ss_cold, ss_hot and ff_hot on the schematics. The runs that made trim.md and startup_loop.md are named at the top of each file.
+The files in this folder are written by `make seeds-trim` and `make seeds-startup-loop`, which run benches/seed_spread.py over seeds 1 to 10 at tt, ss_cold, ss_hot and ff_hot, with ota_core, bias and tgate_fb extracted from their layouts (capacitance only) and the other cells from their schematics. The runs that made trim.md and startup_loop.md are named at the top of each file. trim_attempts.md records three attempts on the trim step, run on the schematics before the core was drawn.
 
-The rows trim_span, trim_step and startup are judged by signoff at the nominal corners only, and they are met there. With mismatch, some samples miss the same limits. We list them here because the generated tables give only the least and greatest value.
+The rows trim_span, trim_step, startup and cm_phase_margin are judged by signoff at the nominal corners only, and they are met there. With mismatch, some samples miss the trim limits. We list them here because the generated tables give only the least and greatest value. The per-sample figures were read from each sample's run.log under build/seeds.
 
 | Figure | Limit | Nominal worst | Samples past the limit | Worst sample |
 |---|---|---|---|---|
-| trim.step_max_mv | at most 0.5 mV | 0.496 (ff_hot) | 40 of 40 | 0.698 (tt, seed 4) |
-| trim.span_mv | at least 15 mV | 15.20 (ss_cold) | 8 of 40 (seeds 1 and 4 at every corner) | 13.75 (ss_cold, seed 4) |
-| startup.vocm_error_mv | at most 25 mV | 19.2 (ff_hot) | 6 of 40 (tt seed 9, ff_hot seeds 3, 6, 8, 9 and 10) | 34.8 (ff_hot, seed 9) |
-| loop.cm_pm_deg | at least 45 deg | 50.7 (ss_cold) | none | 47.9 (ss_cold) |
+| trim.step_max_mv | at most 0.5 mV | 0.498 (ff_hot) | 40 of 40 | 0.580 (ff_hot, seed 3) |
+| trim.span_mv | at least 15 mV | 15.24 (ss_cold) | 12 of 40 (seeds 4 and 10 at every corner, seed 6 at tt and ss_cold, seeds 7 and 8 at ss_cold) | 14.35 (ss_cold, seed 10) |
+| startup.vocm_error_mv | at most 25 mV | 4.1 (ff_hot) | none | 16.3 (ff_hot, seed 4) |
+| loop.cm_pm_deg | at least 45 deg | 51.2 (ss_cold) | none | 49.6 (ss_cold) |
 
-- The largest trim step is about 0.11 mV above its nominal value on average, at every corner. These runs do not say which code pair holds it. Note that the sampled calibration row (offset) is the one that judges whether the trim still reaches zero.
-- The output common-mode error after start-up has a sigma of 4 mV at ss_cold and about 9 mV at the other corners, on top of a nominal error of 2 to 19 mV. Every sample at ff_hot prints settle_us = 5.199, so the output loop is not within 5 mV at 5 us there.
-- The common-mode loop margins have a sigma of 0.5 to 1.3 degrees, and the first-stage loop stays near 67 degrees.
+- Every seed's largest trim step is 0.014 to 0.08 mV above 0.5 mV, and the span's sigma is about 0.75 mV at every corner. The calibrated offset row (offset), which is what the trim serves and which signoff samples over the same ten seeds, is met. On the schematics before the core was drawn the largest step's sigma was nearly three times larger (0.053 against 0.019 mV at tt), with the span's sigma about the same; why was not looked into.
+- The output common-mode error 5 us after power-up has a sigma of 4 to 5 mV at every corner, with seed 4 the largest at each. x1 sits within 16 mV of vref1 (sigma about 6.5 mV), above the plan's 10 mV budget for it at three sigma; since vref2's replica follows x1, that error no longer reaches the outputs (doc/failures/ota_output_cm_follows_x1.md, doc/failures/ota_first_loop_integrator.md).
+- The output loop's margin has a sigma of about 1 degree, and the first-stage loop stays near 68 degrees.

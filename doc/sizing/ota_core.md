@@ -1,14 +1,14 @@
 # ota_core sizing
 
-The first stage is an NMOS pair (nfet_01v8_lvt, W = 20 um, L = 1 um, 4 fingers) on a 100 uA tail, folded into PMOS sources of 100 uA each. The pair uses the low-threshold device because its common mode is VCM = 0.9 V and the tail needs about 0.25 V across it. At 2.5 uA per square the pair runs at gm/Id of about 13, so gm1 is about 0.64 mS. PMOS cascodes (pfet_01v8_lvt, W = 20 um, L = 0.5 um) fold down into NMOS cascodes (W = 64 um, L = 0.2 um) and NMOS sinks (W = 26 um, L = 3 um) of about 46 uA each. The NMOS cascodes are wide because their transconductance damps the Ahuja local loop and sets the noise above gm/Cc (see the stability section).
+The first stage is an NMOS pair (nfet_01v8_lvt, W = 20 um, L = 1 um, 4 fingers) on a 100 uA tail, folded into PMOS sources of about 91 uA each. The pair uses the low-threshold device because its common mode is VCM = 0.9 V and the tail needs about 0.25 V across it. At 2.5 uA per square the pair runs at gm/Id of about 13, so gm1 is about 0.64 mS. PMOS cascodes (pfet_01v8_lvt, W = 20 um, L = 0.5 um) fold down into NMOS cascodes (W = 64 um, L = 0.2 um) and NMOS sinks (W = 26 um, L = 3 um) of about 38 uA each. The NMOS cascodes are wide because their transconductance damps the Ahuja local loop and sets the noise above gm/Cc (see the stability section).
 
 The folding sources and sinks are sized for noise, not for swing. Their drain noise reaches x1 in full, so at their current they must run at a lower gm than the pair.
 
-| Device | Size | Operating point at tt |
+| Device | Size | Operating point at tt (schematic, mid swing of the headroom bench) |
 |---|---|---|
-| folding source, pfet_01v8 | W = 26.3 um, L = 1 um, 8 fingers | Vds 0.52 V, Vdsat 0.30 V, gm 0.56 mS |
-| sink, nfet_01v8 | W = 26 um, L = 3 um, 2 fingers, on 3.2 kOhm (res_high_po, W = 1 um, L = 9 um) | Vds 0.36 V, gm 0.43 mS before degeneration |
-| NMOS cascode, nfet_01v8 | W = 64 um, L = 0.2 um, 2 fingers | Vds 0.24 V, gm 1.0 mS |
+| folding source, pfet_01v8 | W = 26.3 um, L = 1 um, 4 fingers | 90.8 uA, Vds 0.43 V, Vdsat 0.29 V, gm 0.55 mS |
+| sink, nfet_01v8 | W = 26 um, L = 3 um, 2 fingers, on 3.2 kOhm (res_high_po, W = 1 um, L = 9 um) | 37.8 uA, Vds 0.29 V, gm 0.39 mS before degeneration |
+| NMOS cascode, nfet_01v8 | W = 64 um, L = 0.2 um, 8 fingers | Vds 0.36 V, gm 0.85 mS |
 
 The headroom comes from the cascode gates. The PMOS cascodes and the vbpc diode (W = 1.2 um, L = 2 um) are pfet_01v8_lvt, which puts the fold nodes at 1.28 V. The vbnc diode is 0.42 um wide (L = 2 um), which puts sa near 0.51 V. Every device on vbp (sources, vbp diode of W = 2.47 um, CM-loop tails, vref1 replica) has L = 1 um, and the sources are 10.7 times the diode. vbp sits at 0.48 V at tt.
 
@@ -18,8 +18,8 @@ pfet_01v8 needs about 1.15 V of gate drive for moderate inversion at tt, so the 
 
 | Device | Size | Current at tt |
 |---|---|---|
-| driver, nfet_01v8 | W = 38 um, L = 0.5 um, 8 fingers | 196 uA |
-| load, pfet_01v8_lvt | W = 86 um, L = 0.5 um, 8 fingers | 196 uA |
+| driver, nfet_01v8 | W = 38 um, L = 0.5 um, 8 fingers | 250 uA |
+| load, pfet_01v8_lvt | W = 86 um, L = 0.5 um, 8 fingers | 250 uA |
 | Ahuja capacitor, cap_mim_m3_1 | four 14 um squares | 1.51 pF, 1.6 pF with its plate wiring |
 | x1 load, cap_mim_m3_1 to vss | four 11.93 um squares | 1.17 pF |
 | output load, cap_mim_m3_1 to vss | five 11.93 um squares | 1.46 pF |
@@ -58,13 +58,13 @@ Half a holds M_inp (gate inp), fold node fa, x1p, sa and outp. x1p is the gate o
 
 The loads are pfet_01v8_lvt, because at ss, -40 C and 1.62 V a pfet_01v8 load would need vctl near 0.4 V, below the range of any amplifier that can set vref2. With lvt loads vctl sits at 0.80 V there and at 1.6 V at ff_hot.
 
-The output loop is a passive switched-capacitor CMFB. Sense capacitors of 0.2 pF (9.85 um square) connect outp and outn to vctl, and a 28 um square capacitor ties vctl to vdd to slow the loop for phase margin. Switched capacitors of 0.1 pF (6.9 um square) are charged between vref2 and vcm on cm1 and placed between vctl and the outputs on cm2. Its switches are transmission gates of nfet_01v8_lvt (W = 0.42 um) and pfet_01v8_lvt (W = 1 um), both L = 0.35 um (doc/sizing/switches.md).
+The output loop is a passive switched-capacitor CMFB. Sense capacitors of 0.2 pF (9.85 um square) connect outp and outn to vctl, and eight 13.93 um units (3.2 pF) tie vctl to vdd to slow the loop for phase margin. Switched capacitors of 0.15 pF (8.45 um square) are charged between vref2 and vcm on cm1 and placed between vctl and the outputs on cm2. Its switches are transmission gates of nfet_01v8_lvt (W = 0.42 um) and pfet_01v8_lvt (W = 1 um), both L = 0.35 um (doc/sizing/switches.md).
 
-vref2 is the gate of a half-circuit replica: one finger of the load (W = 10.75 um) over one finger of the driver (W = 4.75 um) with its gate at vref1, a ratio of 1/8. A static loop holds the replica's common drain r2d at vcm. It is an nfet_01v8_lvt pair (W = 8 um, L = 1 um, for about 3 mV sigma) on a 4.5 um vbn tail with pfet_01v8_lvt mirror loads (W = 2 um, L = 1 um), whose output is vref2, compensated by a 10 um square Miller capacitor from r2d to vref2. The load then carries the driver's current exactly when the output sits at vcm and x1 at vref1.
+vref2 is the gate of a half-circuit replica: two fingers of the load (W = 10.75 um each) over two fingers of the driver (W = 4.75 um each), a ratio of 1/4. One driver finger has its gate at x1p and the other at x1n, so the replica carries the current that the drivers carry at the level x1 really has, and vref2 is the load gate for that current. The first stage's common-mode error then moves vref2 with vctl and does not reach the outputs. With the gate at vref1 it did, about one to one (doc/failures/ota_output_cm_follows_x1.md). The fingers keep the widths of the load's and driver's fingers, because narrower ones left 19 mV at ss_hot. A static loop holds the replica's common drain r2d at vcm. It is an nfet_01v8_lvt pair (W = 8 um in two fingers, L = 1 um, for about 3 mV sigma) on a 4.5 um vbn tail with pfet_01v8_lvt mirror loads (W = 2 um, L = 1 um), whose output is vref2, compensated by a 10 um square Miller capacitor from r2d to vref2. The load then carries the driver's current exactly when the output sits at vcm and x1 at vref1.
 
 vref1 is the gate of a diode-connected driver replica (W = 1.45 um, L = 0.5 um) fed from vbp by a pfet_01v8 of W = 1.85 um, L = 1 um, so it runs at the drivers' current density.
 
-The first-stage loop is continuous-time. Its error amplifier has two nfet_01v8_lvt devices (W = 4 um, L = 1 um) on side a with gates at x1p and x1n, and two on side b with gates at vref1, on a 4.5 um vbn tail (about 4.5 uA). The x1 level (0.70 to 0.82 V over the corners) leaves the tail 70 mV or more of headroom, so no level shift is needed (doc/failures/ota_level_shift_kicks.md). The sides' pfet_01v8_lvt diodes (W = 4 um, L = 2 um) are mirrored into cmn, side a pushing and side b pulling through an NMOS mirror (W = 4 um, L = 4 um), so the amplifier adds the difference of its sides. The bulk of cmn's current is fixed: a pfet_01v8 copy of the folding source (W = 6.7 um, L = 2 um) less an nfet_01v8 copy of half the tail (W = 5.3 um, L = 2 um). cmn is a diode (W = 2.8 um, L = 3 um) on 85 um of res_high_po, 1/9.3 of a sink with its degeneration. The error amplifier therefore only trims the difference between the fixed current and what the sinks need (doc/failures/ota_first_loop_fixed_current.md).
+The first-stage loop is continuous-time. Its error amplifier has two nfet_01v8_lvt devices (W = 4 um, L = 1 um) on side a with gates at x1p and x1n, and two on side b with gates at vref1, on a 4.5 um vbn tail (about 4.5 uA). The x1 level (0.70 to 0.82 V over the corners) leaves the tail 70 mV or more of headroom, so no level shift is needed (doc/failures/ota_level_shift_kicks.md). The sides' pfet_01v8_lvt diodes (W = 4 um, L = 2 um) are mirrored into cmn, side a pushing and side b pulling through an NMOS mirror (W = 4 um, L = 4 um), so the amplifier adds the difference of its sides. The bulk of cmn's current is fixed: a pfet_01v8 copy of the folding source (W = 6.25 um, L = 2 um) less an nfet_01v8 copy of half the tail (W = 5.3 um, L = 2 um). cmn is a diode (W = 2.8 um, L = 3 um) on 85 um of res_high_po, 1/9.3 of a sink with its degeneration. The error amplifier therefore only trims the difference between the fixed current and what the sinks need (doc/failures/ota_first_loop_fixed_current.md).
 
 The sinks were once split into a fixed part and a controlled part (doc/failures/ota_first_stage_cm_error.md). That loop had too little transconductance. The present loop has the amplifier's full transconductance on the residual only.
 

@@ -7,7 +7,7 @@ The stage uses three switch cells, and the OTA core holds the switches of its tw
 | tgate_in | a b en enb vdd vss | W = 8 um, L = 0.15 um, nf = 2 | W = 12 um, L = 0.35 um, nf = 2 | 3 kOhm over 0.4 to 1.4 V |
 | tgate_fb | a b en enb vdd vss | W = 12 um, L = 0.15 um, nf = 2 | W = 20 um, L = 0.35 um, nf = 4 | 1.5 kOhm over 0.4 to 1.4 V |
 | sw_vcm | a b en vcm | W = 10 um, L = 0.5 um, nf = 2 | none | 1.5 kOhm at vcm, gate at 1.62 V |
-| CMFB switch (M_sw devices of ota_core) | none, plain devices | W = 0.42 um, L = 0.35 um | W = 1 um, L = 0.35 um | R_on x 114 fF below 5 ns over 0.3 to 1.1 V |
+| CMFB switch (M_sw devices of ota_core) | none, plain devices | W = 0.42 um, L = 0.35 um | W = 1 um, L = 0.35 um | R_on x 170 fF below 5 ns over 0.3 to 1.1 V |
 
 ## Sizing
 
@@ -23,7 +23,7 @@ The fixed port list of sw_vcm has no vdd, so the deep n-well is tied to vcm toge
 
 ## CMFB switches
 
-Every switch of the output CMFB and of the first-stage level shift moves a small MIM capacitor. The largest is the output loop's switched capacitor, a 6.9 um square of cap_mim_m3_1 that gives 99 fF at nominal and 114 fF at the high capacitance corner (AC check of the single device at -40 C). The level-shift capacitors are the same size or smaller. The switch must therefore keep R_on below 5 ns / 114 fF = 44 kOhm over 0.3 to 1.1 V, so the time constant stays below 5 ns. The first cut (nfet_01v8_lvt W = 0.42 um and pfet_01v8 W = 0.84 um, both L = 0.15 um) reached 2.45 MOhm at 0.9 V at ss, -40 C and 1.62 V, because pfet_01v8 has the same dead band as in the transmission gate cells.
+Every switch of the output CMFB and of the first-stage level shift moves a small MIM capacitor. The largest is the output loop's switched capacitor. It was a 6.9 um square of cap_mim_m3_1 that gives 99 fF at nominal and 114 fF at the high capacitance corner (AC check of the single device at -40 C), and is now an 8.45 um square, about 148 fF at nominal and 170 fF at that corner by the same 15 %, so that the output loop could take a larger capacitor on vctl without settling slower (doc/failures/ota_cm_out_margin_seeds.md). The level-shift capacitors were the same size or smaller. The switch must therefore keep R_on below 5 ns / 170 fF = 29 kOhm over 0.3 to 1.1 V, so the time constant stays below 5 ns. The first cut (nfet_01v8_lvt W = 0.42 um and pfet_01v8 W = 0.84 um, both L = 0.15 um) reached 2.45 MOhm at 0.9 V at ss, -40 C and 1.62 V, because pfet_01v8 has the same dead band as in the transmission gate cells.
 
 We swept single gates of nfet_01v8_lvt and pfet_01v8_lvt, both at L = 0.35 um, at 10 mV across the switch from 0.3 to 1.1 V (plain ngspice with ngbehavior=hsa at start-up, ss, -40 C, 1.62 V). The worst point lies between 0.83 and 0.92 V, where the pfet carries most of the current, so the nfet width hardly matters there.
 
@@ -36,19 +36,19 @@ We swept single gates of nfet_01v8_lvt and pfet_01v8_lvt, both at L = 0.35 um, a
 | 0.84 um | 0.84 um | 25.5 kOhm | 0.91 V |
 | 0.84 um | 1.26 um | 18.2 kOhm | 0.89 V |
 
-We chose the nfet at its minimum width of 0.42 um and the pfet at 1 um. That gives 25.1 kOhm, or 2.9 ns with 114 fF, which leaves 43% margin to 5 ns at the weakest corner. Wider devices would add channel charge and load the phase drivers for little gain. The pair holds about 0.5 um² of gate, against 0.19 um² for the first cut, so its channel charge is roughly 2.6 times larger. The nfet and pfet charges are of opposite sign and partly cancel.
+We chose the nfet at its minimum width of 0.42 um and the pfet at 1 um. That gives 25.1 kOhm, or 4.3 ns with the 170 fF of the present switched capacitor, which leaves 15% margin to 5 ns at the weakest corner. Wider devices would add channel charge and load the phase drivers for little gain. The pair holds about 0.5 um² of gate, against 0.19 um² for the first cut, so its channel charge is roughly 2.6 times larger. The nfet and pfet charges are of opposite sign and partly cancel.
 
 The CMFB switches are plain devices inside ota_core, so the test instantiates an equal kit pair. Its sizes must be kept equal to those of the M_sw devices of ota_core.
 
 ## Results
 
-The figures come from `tests/run_deck.sh CORNER TEMP VDD tests/tgate_ron.sp`, which sets ngbehavior=hsa at start-up as signoff does. The DC sweep holds 10 mV across each switch with its gate at vdd. The transmission gate cells are swept from 0.4 to 1.4 V, sw_vcm from 0.88 to 0.92 V around vcm, and the CMFB switch from 0.3 to 1.1 V. Resistance is the worst over the sweep, with the voltage where it occurs. The CMFB time constant uses 114 fF at every corner.
+The figures come from `tests/run_deck.sh CORNER TEMP VDD tests/tgate_ron.sp`, which sets ngbehavior=hsa at start-up as signoff does. The DC sweep holds 10 mV across each switch with its gate at vdd. The transmission gate cells are swept from 0.4 to 1.4 V, sw_vcm from 0.88 to 0.92 V around vcm, and the CMFB switch from 0.3 to 1.1 V. Resistance is the worst over the sweep, with the voltage where it occurs. The CMFB time constant uses 170 fF at every corner.
 
 | Corner | tgate_in | tgate_fb | sw_vcm | CMFB switch | CMFB time constant |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.62 V | 2070 Ohm at 0.87 V | 1206 Ohm at 0.88 V | 1264 Ohm at 0.92 V | 25.1 kOhm at 0.86 V | 2.86 ns |
-| ss, 125 C, 1.62 V | 1037 Ohm at 0.98 V | 635 Ohm at 0.98 V | 1370 Ohm at 0.92 V | 14.9 kOhm at 0.90 V | 1.70 ns |
-| ff, 125 C, 1.98 V | 483 Ohm at 1.40 V | 297 Ohm at 1.40 V | 470 Ohm at 0.92 V | 6.0 kOhm at 1.10 V | 0.68 ns |
-| tt, 27 C, 1.8 V | 664 Ohm at 1.14 V | 403 Ohm at 1.14 V | 534 Ohm at 0.92 V | 9.2 kOhm at 1.09 V | 1.05 ns |
+| ss, -40 C, 1.62 V | 2070 Ohm at 0.87 V | 1206 Ohm at 0.88 V | 1264 Ohm at 0.92 V | 25.1 kOhm at 0.86 V | 4.27 ns |
+| ss, 125 C, 1.62 V | 1037 Ohm at 0.98 V | 635 Ohm at 0.98 V | 1370 Ohm at 0.92 V | 14.9 kOhm at 0.90 V | 2.53 ns |
+| ff, 125 C, 1.98 V | 483 Ohm at 1.40 V | 297 Ohm at 1.40 V | 470 Ohm at 0.92 V | 6.0 kOhm at 1.10 V | 1.02 ns |
+| tt, 27 C, 1.8 V | 664 Ohm at 1.14 V | 403 Ohm at 1.14 V | 534 Ohm at 0.92 V | 9.2 kOhm at 1.09 V | 1.56 ns |
 
 Note that sw_vcm is weakest at ss, 125 C, where it keeps 9% margin to its limit.
