@@ -37,33 +37,33 @@ A higher trim code makes v(outp) - v(outn) more positive. sg_cal keeps a trial b
 
 ## Results
 
-The table below is written by `make datasheet` (scripts/datasheet.py) from the whole run that `.ci/run` made on a clean clone of commit 12b7d88 (`signoff run signoff/sample_gain.toml` and `signoff run signoff/ota_core.toml`) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Every stage bench simulates ota_core, bias and tgate_fb as extracted from their layouts (capacitance only) and the other cells from their schematics; dc_gain comes from the core's own configuration, where every cell of its bench is drawn. Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. Both runs end in SIGNOFF PASS. doc/datasheet.md has the minimum, typical and maximum of every row, the model's parameters and the plots.
+The table below is written by `make datasheet` (scripts/datasheet.py) from the whole run that `.ci/run` made on a clean clone of commit 1e8bd19 (`signoff run signoff/sample_gain.toml` and `signoff run signoff/ota_core.toml`) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Every stage bench simulates ota_core, bias and tgate_fb as extracted from their layouts (capacitance only) and the other cells from their schematics; dc_gain comes from the core's own configuration, where every cell of its bench is drawn. Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. Both runs end in SIGNOFF PASS. doc/datasheet.md has the minimum, typical and maximum of every row, the model's parameters and the plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 70 | 86.66 | 82.15 | 73.93 | 87.14 | dB | met |
-| phase_margin | at least 60 | 85.56 | 85.60 | 86.07 | 84.74 | deg | met, drawn cells extracted |
-| cm_phase_margin | at least 45 | 47.43 | 46.15 | 52.35 | 48.38 | deg | met, drawn cells extracted |
-| settling | at most 0.05 | 0.01459 | 0.0007995 | 0.03139 | 0.01979 | % | met, drawn cells extracted |
-| noise | at most 400 | 311.7 | 261.7 | 342.5 | 394.7 | uVrms | met, drawn cells extracted |
-| offset | at least -1.5, at most 1.5 | -0.5859 to 0.08848 | -1.253 to 0.5305 | -0.7296 to 0.3602 | -0.6847 to 0.2065 | mV | met, drawn cells extracted |
-| offset_before_trim | no limit | -5.107 to 7.121 | -4.881 to 6.797 | -5.174 to 7.164 | -5.336 to 7.457 | mV | measured, drawn cells extracted (stretch) |
+| dc_gain | at least 70 | 86.37 | 82.50 | 74.22 | 86.77 | dB | met |
+| phase_margin | at least 60 | 86.72 | 86.65 | 87.58 | 85.94 | deg | met, drawn cells extracted |
+| cm_phase_margin | at least 45 | 53.00 | 51.23 | 55.54 | 53.46 | deg | met, drawn cells extracted |
+| settling | at most 0.05 | 0.01119 | 0.009094 | 0.04297 | 0.01679 | % | met, drawn cells extracted |
+| noise | at most 400 | 314.3 | 265.8 | 346.1 | 397.9 | uVrms | met, drawn cells extracted |
+| offset | at least -1.5, at most 1.5 | -1.026 to 0.4240 | -0.8363 to 0.4174 | -0.9865 to 0.2871 | -1.030 to 0.2831 | mV | met, drawn cells extracted |
+| offset_before_trim | no limit | -7.205 to 5.676 | -4.659 to 3.426 | -7.295 to 5.759 | -7.510 to 5.929 | mV | measured, drawn cells extracted (stretch) |
 | calibration_cycles | at most 64 | 33 | 33 | 33 | 33 | cycles | met, drawn cells extracted |
 | trim_span | at least 15 | 15.43 | 15.24 | 15.53 | 15.59 | mV | met |
 | trim_step | at most 0.5 | 0.4924 | 0.4869 | 0.4956 | 0.4980 | mV | met |
-| function_typical | at most 0.25 | 0.03476 |  |  |  | % FS | met, drawn cells extracted |
-| function | at most 0.25 | 0.03476 | 0.06232 | 0.04916 | 0.05267 | % FS | met, drawn cells extracted |
-| power | at most 4.5 | 1.531 |  |  |  | mW | met, drawn cells extracted |
-| startup | at most 25 | 13.03 | 18.16 | 19.42 | 8.122 | mV | met, drawn cells extracted |
-| model_agreement | at most 0.1 | 0.004700 | 0.01290 | 0.009400 | 0.002400 | % FS | met, drawn cells extracted |
-| model_sndr | at least 62 | 66.84 | 68.37 | 66.01 | 64.78 | dB | met, drawn cells extracted (stretch) |
+| function_typical | at most 0.25 | 0.03383 |  |  |  | % FS | met, drawn cells extracted |
+| function | at most 0.25 | 0.03383 | 0.05616 | 0.05301 | 0.04914 | % FS | met, drawn cells extracted |
+| power | at most 4.5 | 1.709 |  |  |  | mW | met, drawn cells extracted |
+| startup | at most 25 | 1.899 | 1.881 | 2.831 | 4.107 | mV | met, drawn cells extracted |
+| model_agreement | at most 0.1 | 0.003900 | 0.008900 | 0.01360 | 0.003300 | % FS | met, drawn cells extracted |
+| model_sndr | at least 62 | 66.77 | 68.23 | 65.92 | 64.71 | dB | met, drawn cells extracted (stretch) |
 | logic_bench | at most 0 | 0 |  |  |  |  | met |
 | logic_reset | at most 0 | 0 |  |  |  |  | met |
 | flow_setup_slack | at least 0 | 157.7 |  |  |  | ns | met |
 | flow_hold_slack | at least 0 | 0.1138 |  |  |  | ns | met |
 | flow_violations | at most 0 | 0 |  |  |  |  | met |
 | area | no limit | 47,110 |  |  |  | um2 | measured (stretch) |
-| calibration_result | at least -0.9, at most 0.9 | -0.2829 to -0.1245 |  |  |  | mV | met, drawn cells extracted |
+| calibration_result | at least -0.9, at most 0.9 | -0.3503 to -0.03770 |  |  |  | mV | met, drawn cells extracted |
 
 Every planted fault is caught in that run: Ahuja capacitors crossed to the other half (schematic and layout) fail phase_margin, the first stage's tail mirror at a quarter of its ratio fails settling, a calibration that keeps every trial bit fails calibration_result on the transistors and logic_bench around the model, and a gate wire of the core's layout script moved to the wrong bias net fails lvs.
 
@@ -71,7 +71,7 @@ The headroom of every saturated device of ota_core and bias is checked on the sc
 
 Outside CI, with ota_core, bias and tgate_fb extracted as in the benches, the shortest benches were run once at the crossings (ss at -40 C and 1.62 V with low passives, ff at 125 C and 1.62 V, tt at 125 C and 1.62 V with high passives) by `make crossings`, and every limit held there; the closest to its limit was trim_step at 0.4953 mV at ff, 125 C, 1.62 V (doc/crossings.md). The ten-seed spreads of `make seeds-startup-loop` and `make seeds-trim` (doc/seeds/) hold the startup error within 16.3 mV and the common-mode margin at 49.6 deg or more over all 40 samples, but every seed's largest trim step is above 0.5 mV and 12 of 40 spans fall below 15 mV, although the calibrated offset row is met. The trim spread stands in signoff/pending, with three attempts recorded in doc/seeds/trim_attempts.md.
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz, at trim codes 0, 32 and 63, the worst reported. At ff_hot it has 1.3 % of margin, the tightest figure of the design (doc/failures/ota_settling_extracted.md).
+The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz, at trim codes 0, 32 and 63, the worst reported. At ff_hot it has 0.5 % of margin (397.9 uVrms), the tightest figure of the design (doc/failures/ota_settling_extracted.md). Over ten mismatch seeds on the drawn core, run outside CI at the tightest corners only, seeds 1, 5 and 7 miss both the noise row at ff_hot (up to 405.8 uVrms) and the settling row at ss_hot (up to 0.113 %); both stand in signoff/pending, with no attempt on them recorded yet (doc/seeds/noise_settling.md).
 
 ## Layout
 
@@ -123,22 +123,22 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 ## CPU time
 
-`.ci/run` on a clean clone of commit 12b7d88 with an empty HOME (the build with the layouts, the tests one after another, then `signoff run` on both configurations at once) took 33.4 minutes of wall time and 199 CPU-minutes (11,858 s user and 89 s system), measured with /usr/bin/time -v on 8 cores, which other work shared for about a minute (a layout rebuild and its checks). 199 CPU-minutes are 25 minutes on 8 cores; the wall time was longer because the tests ran one after another for about 9 minutes before signoff started. The tests now run four at a time (scripts/run_tests.sh). `.ci/run` on a clean clone of the next commit, 9ca3d95, took 31.3 minutes of wall time and 191 CPU-minutes, while three short trim simulations of about 10 minutes shared the cores; both configurations ended in SIGNOFF PASS again.
+`.ci/run` on a clean clone of commit 1e8bd19 with an empty HOME (the build with the layouts, the tests four at a time, then `signoff run` on both configurations at once) took 30.9 minutes of wall time and 183 CPU-minutes (10,894 s user and 84 s system), measured with /usr/bin/time -v on 8 cores. A one-core mismatch run of the noise and settling benches shared the machine for the whole of it. 183 CPU-minutes are 23 minutes on 8 cores. Both configurations ended in SIGNOFF PASS.
 
-The wall time of each bench run in that CI run, summed over its runs (the runs shared the cores, so each is longer than it would be alone):
+The wall time of each bench run of sample_gain in that CI run, summed over its runs and read from the first and last file times of each run folder (the runs shared the cores, so each is longer than it would be alone):
 
 | Bench | Runs | Sum of run times |
 |---|---|---|
-| trim_search | 40 | 78.6 min |
-| calibration | 6 | 30.7 min |
-| settling | 4 | 13.0 min |
-| openloop | 4 | 9.6 min |
-| model | 4 | 9.0 min |
+| trim_search | 40 | 80.5 min |
+| calibration | 6 | 33.8 min |
+| settling | 4 | 13.3 min |
+| openloop | 4 | 9.0 min |
+| function | 4 | 7.7 min |
+| model | 4 | 7.2 min |
 | loop | 4 | 6.9 min |
-| function | 4 | 5.9 min |
-| startup | 4 | 5.7 min |
-| trim | 4 | 2.9 min |
-| noise | 4 | 2.1 min |
+| startup | 4 | 5.8 min |
+| trim | 4 | 3.5 min |
+| noise | 4 | 1.9 min |
 | flow | 1 | 1.1 min |
 | logic | 1 | 0.1 min |
 

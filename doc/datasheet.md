@@ -58,30 +58,30 @@ Every figure below comes from one whole run of `signoff run signoff/sample_gain.
 
 | Row | Limit | Min | Typical | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| dc_gain | at least 70 | 73.93 | 86.66 | 87.14 | dB | extracted |
-| phase_margin | at least 60 | 84.74 | 85.56 | 86.07 | deg | extracted and schematic |
-| cm_phase_margin | at least 45 | 46.15 | 47.43 | 52.35 | deg | extracted and schematic |
-| settling | at most 0.05 | 0.0007995 | 0.01459 | 0.03139 | % | extracted and schematic |
-| noise | at most 400 | 261.7 | 311.7 | 394.7 | uVrms | extracted and schematic |
-| offset | at least -1.5, at most 1.5 | -1.253 | -0.2487 | 0.5305 | mV | extracted and schematic |
-| offset_before_trim (stretch) | no limit | -5.336 | 1.007 | 7.457 | mV | extracted and schematic |
+| dc_gain | at least 70 | 74.22 | 86.37 | 86.77 | dB | extracted |
+| phase_margin | at least 60 | 85.94 | 86.72 | 87.58 | deg | extracted and schematic |
+| cm_phase_margin | at least 45 | 51.23 | 53.00 | 55.54 | deg | extracted and schematic |
+| settling | at most 0.05 | 0.009094 | 0.01119 | 0.04297 | % | extracted and schematic |
+| noise | at most 400 | 265.8 | 314.3 | 397.9 | uVrms | extracted and schematic |
+| offset | at least -1.5, at most 1.5 | -1.030 | -0.3007 | 0.4240 | mV | extracted and schematic |
+| offset_before_trim (stretch) | no limit | -7.510 | -0.7646 | 5.929 | mV | extracted and schematic |
 | calibration_cycles | at most 64 | 33 | 33 | 33 | cycles | extracted and schematic |
 | trim_span | at least 15 | 15.24 | 15.43 | 15.59 | mV | extracted |
 | trim_step | at most 0.5 | 0.4869 | 0.4924 | 0.4980 | mV | extracted |
-| function_typical | at most 0.25 | 0.03476 | 0.03476 | 0.03476 | % FS | extracted and schematic |
-| function | at most 0.25 | 0.03476 | 0.03476 | 0.06232 | % FS | extracted and schematic |
-| power | at most 4.5 | 1.531 | 1.531 | 1.531 | mW | extracted and schematic |
-| startup | at most 25 | 8.122 | 13.03 | 19.42 | mV | extracted and schematic |
-| model_agreement | at most 0.1 | 0.002400 | 0.004700 | 0.01290 | % FS | model |
-| model_sndr (stretch) | at least 62 | 64.78 | 66.84 | 68.37 | dB | model |
+| function_typical | at most 0.25 | 0.03383 | 0.03383 | 0.03383 | % FS | extracted and schematic |
+| function | at most 0.25 | 0.03383 | 0.03383 | 0.05616 | % FS | extracted and schematic |
+| power | at most 4.5 | 1.709 | 1.709 | 1.709 | mW | extracted and schematic |
+| startup | at most 25 | 1.881 | 1.899 | 4.107 | mV | extracted and schematic |
+| model_agreement | at most 0.1 | 0.003300 | 0.003900 | 0.01360 | % FS | model |
+| model_sndr (stretch) | at least 62 | 64.71 | 66.77 | 68.23 | dB | model |
 | logic_bench | at most 0 | 0 | 0 | 0 |  | RTL |
 | logic_reset | at most 0 | 0 | 0 | 0 |  | RTL |
 | flow_setup_slack | at least 0 | 157.7 | 157.7 | 157.7 | ns | routed logic |
 | flow_hold_slack | at least 0 | 0.1138 | 0.1138 | 0.1138 | ns | routed logic |
 | flow_violations | at most 0 | 0 | 0 | 0 |  | routed logic |
 | area (stretch) | no limit | 47,110 | 47,110 | 47,110 | um2 | extracted |
-| calibration_result | at least -0.9, at most 0.9 | -0.2829 | -0.2037 | -0.1245 | mV | extracted and schematic |
-| dc_gain of ota_core alone | at least 70 | 73.93 | 86.66 | 87.14 | dB | extracted |
+| calibration_result | at least -0.9, at most 0.9 | -0.3503 | -0.1940 | -0.03770 | mV | extracted and schematic |
+| dc_gain of ota_core alone | at least 70 | 74.22 | 86.37 | 86.77 | dB | extracted |
 
 The noise row is an estimate. ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise integrated from 1 kHz to 10 GHz, at the worst of trim codes 0, 32 and 63. The trim rows are judged on the nominal devices, and their spread over ten mismatch seeds (`make seeds-trim`) is kept in [doc/seeds/trim.md](seeds/trim.md).
 
@@ -93,7 +93,7 @@ sg_cal runs while cal is high, with the inputs at vcm and the OTA open loop. Aft
 |---|---|---|---|---|
 | calibration.done_cycles | 33 | 33 | 33 | 33 |
 | calibration.code | 31 | 31 | 31 | 31 |
-| calibration.offset_after_mv | -0.2600 | -0.2566 | -0.2578 | -0.2578 |
+| calibration.offset_after_mv | -0.2611 | -0.2580 | -0.2591 | -0.2594 |
 
 ## Plots
 
@@ -167,13 +167,13 @@ The real-number model takes its parameters from block simulations at each corner
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| model.a0_db | 88.41 | 87.07 | 83.43 | 88.56 |
-| model.bandwidth_mhz | 30.18 | 34.52 | 23.47 | 29.22 |
-| model.slew_v_per_us | 58.83 | 49.02 | 47.87 | 65.71 |
+| model.a0_db | 88.20 | 86.88 | 82.77 | 88.38 |
+| model.bandwidth_mhz | 29.12 | 33.21 | 22.35 | 28.11 |
+| model.slew_v_per_us | 60.01 | 49.82 | 49.56 | 67.50 |
 | model.trim_step_mv | 0.4865 | 0.4799 | 0.4882 | 0.4911 |
-| model.vos_mv | 0.03140 | 0.02270 | 0.02440 | 0.04270 |
-| model.offset_mv | 0.3063 | 0.2894 | 0.2956 | 0.3256 |
+| model.vos_mv | 0.03110 | 0.02410 | 0.02410 | 0.04190 |
+| model.offset_mv | 0.3060 | 0.2910 | 0.2952 | 0.3248 |
 | model.beta | 0.4482 | 0.4537 | 0.4542 | 0.4425 |
-| model.noise_uvrms | 309.8 | 259.9 | 340.7 | 392.7 |
-| model.agreement_pct_fs | 0.004700 | 0.01290 | 0.009400 | 0.002400 |
-| model.sndr_db | 66.84 | 68.37 | 66.01 | 64.78 |
+| model.noise_uvrms | 312.4 | 264.1 | 344.3 | 395.9 |
+| model.agreement_pct_fs | 0.003900 | 0.008900 | 0.01360 | 0.003300 |
+| model.sndr_db | 66.77 | 68.23 | 65.92 | 64.71 |
