@@ -173,7 +173,6 @@ proc cm_width {net} {
     return 0.4
 }
 
-# Signal stubs stay 1.5 apart edge to edge, other third metal 0.6.
 # A column close to, but not on, a device pin of its own net would leave a
 # notch between their second-metal pads.
 proc cm_near_own_pin {net x} {
@@ -195,6 +194,7 @@ proc cm_near_own_pin {net x} {
     return 0
 }
 
+# Signal stubs stay 1.5 apart edge to edge, other third metal 0.6.
 proc cm_clear {net x columns} {
     global cm_plan
     dict for {other position} $columns {
@@ -547,9 +547,10 @@ proc cm_draw {} {
     # The lower row's plates rise to the bar over the upper row's plates,
     # which are vctl too.
     set vctl_rows [list [expr {$vctl_y - $vctl_pitch}] $vctl_y]
-    for {set index 0} {$index < 8} {incr index} {
-        set x [expr {$vctl_left + ($index % 4 + 0.5) * $vctl_pitch}]
-        set y [lindex $vctl_rows [expr {$index / 4}]]
+    set vctl_per_row 4
+    for {set index 0} {$index < 2 * $vctl_per_row} {incr index} {
+        set x [expr {$vctl_left + ($index % $vctl_per_row + 0.5) * $vctl_pitch}]
+        set y [lindex $vctl_rows [expr {$index / $vctl_per_row}]]
         set cap [place_capacitor C_vctl_$index $vctl_unit $vctl_unit $x $y]
         set plate [dict get $cap centre]
         lappend vctl_tops $plate
