@@ -35,7 +35,7 @@ foreach core_part $parts {
 }
 load ota_core
 
-set part_gap 4.0
+set part_gap 2.0
 # Tops are aligned under the channel, so every stub into it is short.
 set tallest 0.0
 foreach part $parts {
@@ -84,6 +84,17 @@ foreach part $parts {
     }
 }
 
+# A net with one stub needs no track. Its stub rises through the channel to
+# the top edge, which the tracks cross without contact.
+set lone {}
+set all_stubs $stubs
+dict for {net list} $stubs {
+    if {[llength $list] == 1 && $net ni $supplies} {
+        lappend lone $net
+        dict unset stubs $net
+    }
+}
+
 # span of each net, ports carried to the nearer edge
 set spans {}
 dict for {net list} $stubs {
@@ -103,6 +114,9 @@ set twins {inp inn x1p x1n outp outn fa fb}
 foreach {a b} $twins {
     set ia [lsearch -index 0 $spans $a]
     set ib [lsearch -index 0 $spans $b]
+    if {$ia < 0 || $ib < 0} {
+        continue
+    }
     set low [expr {min([lindex $spans $ia 1], [lindex $spans $ib 1])}]
     set high [expr {max([lindex $spans $ia 2], [lindex $spans $ib 2])}]
     lset spans $ia [list $a $low $high]
@@ -122,7 +136,7 @@ foreach span $spans {
 }
 set spans [lsort -real -index 1 $carried]
 
-# supplies, then the bands with a shield above the first two
+# supplies, then the bands with a vss shield between two bands
 set y [expr {$parts_top + 1.5}]
 set track_y [dict create]
 set shields {}
@@ -132,7 +146,12 @@ foreach net $supplies {
 }
 # The twins take one track each in mirror order (outp x1p fa fb x1n outn), so
 # each net's neighbours are the twins of its twin's neighbours.
+set drawn 0
 foreach band [list summing twins analog digital] {
+    set base $y
+    if {$drawn} {
+        set y [expr {$y + $shield_width + $track_space}]
+    }
     set ends {}
     set members {}
     foreach span $spans {
@@ -169,13 +188,18 @@ foreach band [list summing twins analog digital] {
         lset ends $track $high
         dict set track_y $net [expr {$y + $track * ($track_width + $track_space) + $track_width / 2.0}]
     }
-    set y [expr {$y + [llength $ends] * ($track_width + $track_space)}]
-    if {$band ne "digital"} {
-        dict lappend track_y vss [expr {$y + $shield_width / 2.0}]
-        lappend shields [expr {$y + $shield_width / 2.0}]
-        set y [expr {$y + $shield_width + $track_space}]
+    if {$ends eq ""} {
+        set y $base
+        continue
     }
+    if {$drawn} {
+        dict lappend track_y vss [expr {$base + $shield_width / 2.0}]
+        lappend shields [expr {$base + $shield_width / 2.0}]
+    }
+    set drawn 1
+    set y [expr {$y + [llength $ends] * ($track_width + $track_space)}]
 }
+set core_top [expr {$y - $track_space}]
 
 foreach span $spans {
     lassign $span net low high
@@ -204,9 +228,16 @@ foreach span $spans {
     }
 }
 
+foreach net $lone {
+    lassign [lindex [dict get $all_stubs $net] 0] sx sy stub_width
+    paint_rect m3 [expr {$sx - $stub_width / 2.0}] [expr {$sy - 0.5}] \
+        [expr {$sx + $stub_width / 2.0}] $core_top
+}
+
 # PORTS
 # Labels on each port's track at the edge it was carried to, in the schematic's
-# order. Nets that stay inside are labelled too, so benches can probe them.
+# order, or on its stub at the top edge. Nets that stay inside are labelled
+# too, so benches can probe them.
 
 foreach span $spans {
     lassign $span net low high
@@ -220,8 +251,17 @@ foreach span $spans {
         pin $net m4 [expr {$core_right - 0.1}] $ty [expr {$index + 1}]
     }
 }
+foreach net $lone {
+    lassign [lindex [dict get $all_stubs $net] 0] sx sy stub_width
+    set index [lsearch $ports $net]
+    if {$index < 0} {
+        pin $net m3 $sx [expr {$core_top - 0.1}]
+    } else {
+        pin $net m3 $sx [expr {$core_top - 0.1}] [expr {$index + 1}]
+    }
+}
 foreach net $ports {
-    if {![dict exists $track_y $net]} {
+    if {![dict exists $track_y $net] && $net ni $lone} {
         error "port $net has no stub on any part"
     }
 }
