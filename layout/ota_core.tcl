@@ -18,12 +18,16 @@ source $core_root/layout/lib.tcl
 # PARTS
 # Each part is drawn into its own cell. Its external nets leave as met3 stubs on
 # its top edge, listed in part_pins. The globals that a part leaves are dropped
-# before the next part is drawn, so no part reads another's.
+# before the next part is drawn, so no part reads another's. The signal path
+# hangs its Ahuja array under the common-mode part (part_under), so it is drawn
+# after that part and reads its box.
 
 array set part_box {}
 array set part_pins {}
+array set part_under {}
+set part_gap 2.0
 set parts {trim sig cm}
-foreach core_part $parts {
+foreach core_part {trim cm sig} {
     set core_globals [info globals]
     load ota_$core_part
     source $core_root/layout/$core_part.tcl
@@ -35,17 +39,21 @@ foreach core_part $parts {
 }
 load ota_core
 
-set part_gap 2.0
 # Tops are aligned under the channel, so every stub into it is short.
 set tallest 0.0
 foreach part $parts {
     lassign $part_box($part) left bottom right top
-    set tallest [expr {max($tallest, $top - $bottom)}]
+    if {[info exists part_under($part)]} {
+        set bottom [expr {min($bottom, [lindex $part_under($part) 1])}]
+    }
+    set depth($part) [expr {$top - $bottom}]
+    set tallest [expr {max($tallest, $depth($part))}]
 }
 set x 0.0
 foreach part $parts {
     lassign $part_box($part) left bottom right top
-    set base [ongrid [expr {$tallest - ($top - $bottom)}]]
+    set base [ongrid [expr {$tallest - $depth($part)}]]
+    set base [expr {$base + $depth($part) - ($top - $bottom)}]
     set offset($part) [list [expr {$x - $left}] [expr {$base - $bottom}]]
     box values [ongrid $x]um ${base}um [ongrid $x]um ${base}um
     getcell ota_$part child [ongrid $left]um [ongrid $bottom]um
@@ -53,6 +61,22 @@ foreach part $parts {
     set x [expr {$x + $right - $left + $part_gap}]
 }
 set core_right [expr {$x - $part_gap}]
+
+# Whatever a part hangs under its neighbour must stay inside that part's
+# width and one gap below it.
+foreach part [lrange $parts 0 end-1] next [lrange $parts 1 end] {
+    if {![info exists part_under($part)]} {
+        continue
+    }
+    lassign $part_under($part) left bottom right top
+    lassign $offset($part) dx dy
+    lassign $part_box($next) next_left next_bottom next_right next_top
+    lassign $offset($next) next_dx next_dy
+    if {$left + $dx < $next_left + $next_dx - 0.01 || $right + $dx > $next_right + $next_dx + 0.01
+            || $top + $dy > $next_bottom + $next_dy - $part_gap + 0.01} {
+        error "the array under $next does not fit"
+    }
+}
 
 # CHANNEL
 # One met4 track per net above the parts, packed left to right so that nets

@@ -260,7 +260,7 @@ proc sig_row {row type w l y cells tracks gate_tracks ring} {
 # Everything is drawn inside one procedure, so that its variables stay out of
 # the way of the other parts' scripts sourced in the same session.
 proc sig_draw {} {
-    global sig_tracks sig_columns sig_buses sig_pins part_box part_pins
+    global sig_tracks sig_columns sig_buses sig_pins part_box part_pins part_under part_gap
     set sig_tracks {}
     set sig_columns {}
     set sig_buses {}
@@ -510,11 +510,15 @@ proc sig_draw {} {
     # m3 bars in the channel between rows: the nearer bar by a plate stub, the
     # farther one by an m4 stub from the plate's contact. Top plates (outp, outn)
     # leave on m4 for m5 bars outside the rows, joined over the end units, outp
-    # on the left and outn on the right. The array lies below the side columns,
-    # and sa and sb come down from the sinks between the upper row's middle
-    # units, which are set apart for them.
+    # on the left and outn on the right.
+    # The array lies in the empty space under the common-mode part, which is
+    # placed to the right of this part and drawn before it, so its box is read
+    # here. sa and sb come out of the sink row on m2 and drop onto the left ends
+    # of their bars.
     set unit 14.0
-    set cap_x 0.0
+    lassign $part_box(cm) cm_left cm_bottom cm_right cm_top
+    set part_half [expr {[lindex [sig_power_span vdd] 1] + 1.0}]
+    set cap_x [expr {$part_half + $part_gap + ($cm_right - $cm_left) / 2.0}]
 
     # kit unit
     set overhang 0.2                                  ;# bottom plate beyond the capm
@@ -524,13 +528,6 @@ proc sig_draw {} {
     # Each capm faces the contact strip of its neighbour, which is another net.
     set cap_gap [expr {$capm_clear - $overhang + 0.1}]
     set cap_pitch [expr {$unit_width + $cap_gap}]
-
-    # The middle gap holds the sa column, kept off the capm to its right, and
-    # the sb column, which touches the sb plate of that unit.
-    set sa_width 0.5
-    set sb_width 0.75
-    set middle_gap [expr {$cap_gap + $sa_width + 0.4}]  ;# 0.4 to the contact strip
-    set cap_split [expr {($middle_gap - $cap_gap) / 2.0}]
 
     # channel and bars
     set bar_offset 0.6
@@ -543,9 +540,9 @@ proc sig_draw {} {
     set near_bar [expr {$capm_edge + 2.2}]
     set far_bar [expr {$near_bar + $m5_width + $m5_space}]
 
-    # The upper row stays 2.7 below the side columns, so the near bar's via4
-    # keeps clear of their top plates.
-    set cap_y [expr {$side_bottom - 2.7 - $overhang - $capm_edge}]
+    # The upper row's outer bar stays one part gap under the common-mode part.
+    set part_top 50.5
+    set cap_y [expr {$part_top - ($cm_top - $cm_bottom) - $part_gap - $far_bar - $m5_width / 2.0}]
     set cap_rows {
         0 {units {a b b a} side 1}
         1 {units {b a a b} side -1}
@@ -563,7 +560,7 @@ proc sig_draw {} {
             set unit_count($half) 0
         }
         foreach half [dict get $spec units] column {0 1 2 3} {
-            set x [expr {$cap_x + ($column - 1.5) * $cap_pitch + ($column < 2 ? -$cap_split : $cap_split)}]
+            set x [expr {$cap_x + ($column - 1.5) * $cap_pitch}]
             set net [dict get $cap_net $half top]
             set cap [place_capacitor C_comp${half}_[incr unit_count($half)]_$row $unit $unit $x $y]
             set centre [dict get $cap centre]
@@ -586,9 +583,6 @@ proc sig_draw {} {
                 set x_step [expr {$x_contact + $side}]
                 draw_wire m4 0.48 [list $x_contact $edge $x_contact $step $x_step $step $x_step $bar] "" m3
             }
-            if {$row == 0 && $column == 2} {
-                set middle_right [lindex [dict get $cap box] 0]
-            }
 
             # Magic refuses a via4 over the kit's top-plate contact in a subcell,
             # so the top plate leaves on m4 and drops its via outside.
@@ -601,39 +595,58 @@ proc sig_draw {} {
     set array_right [tcl::mathfunc::max {*}$cap_edges]
 
     # Every m5 bar runs from the join of its net to the m5 spacing short of the
-    # other join, so that outp and outn carry bars of one length. The joins
-    # stay under the output columns when the array is narrow.
-    set reach [expr {max($array_right - $m5_width / 2.0, [dict get $side_columns out])}]
-    set joins [dict create outp -$reach outn $reach]
+    # other join, so that outp and outn carry bars of one length.
+    set reach [expr {$array_right - $cap_x - $m5_width / 2.0}]
+    set joins [dict create outp [expr {$cap_x - $reach}] outn [expr {$cap_x + $reach}]]
     set short [expr {$m5_width + $m5_space}]
+    set bar_ends {}
     dict for {key bar} $top_bars {
         lassign [split $key ,] row net
         set start [dict get $joins $net]
-        set end [expr {-$start + ($start < 0 ? -$short : $short)}]
+        set end [expr {2 * $cap_x - $start + ($start < $cap_x ? -$short : $short)}]
         draw_wire m5 $m5_width [list $start $bar $end $bar]
+        dict set bar_ends $key [expr {min($start, $end)}]
     }
     dict for {net x} $joins {
         draw_wire m5 $m5_width [list $x [dict get $top_bars 0,$net] $x [dict get $top_bars 1,$net]]
     }
+
+    # sa and sb columns between the cascode and sink rows
+    set sa_x -0.5
+    set sb_x 0.5
+    sig_column sa $sa_x
+    sig_column sb $sb_x
+
+    # The sink tracks run out past the power column on m2, under the side
+    # units, and drop on m3 to the left ends of the bars. sb drops nearer the
+    # part, so that it never crosses the sa bar above its own.
+    set sink_tracks [dict create sa [expr {$sink_y - 0.8}] sb [expr {$sink_y - 2.4}]]
+    set drops [dict create sa [expr {$part_half - 0.25}] sb [expr {$part_half - 1.45}]]
     dict for {net bar} $bottom_bars {
-        draw_wire m3 $bar_width [list [expr {$array_left + 0.4}] $bar [expr {$array_right - 0.4}] $bar]
+        set sink_track [dict get $sink_tracks $net]
+        set x [dict get $drops $net]
+        if {$bar + $bar_width / 2.0 > $sink_track - 0.5} {
+            error "the $net bar at $bar is not below the sink track at $sink_track"
+        }
+        sig_track $net $sink_track 0 [expr {$x + 0.25}]
+        sig_column $net $x $bar
+        draw_wire m3 $bar_width [list $x $bar [expr {$array_right - 0.4}] $bar]
     }
 
-    # sa lands on its bar, sb passes under the sa bar on m2. The sb column
-    # touches the plate of the unit beside it, which is sb too.
-    set sa_x [expr {$middle_right - $cap_gap - $sa_width / 2.0}]
-    set sb_x [expr {$middle_right - $sb_width / 2.0}]
-    set sb_foot [expr {[dict get $bottom_bars sa] + 1.0}]
-    sig_column sa $sa_x [dict get $bottom_bars sa] "" $sa_width
-    sig_column sb $sb_x $sb_foot "" $sb_width
-    draw_wire m2 0.4 [list $sb_x $sb_foot $sb_x [dict get $bottom_bars sb]] m3 m3
-
-    # output columns onto the upper row's bars
+    # The upper row's bars run on over the signal path to the output columns,
+    # outp to its own column and outn back by the same length, so that both
+    # outputs carry the same wire.
+    set out_x [dict get $side_columns out]
+    set outp_bar [dict get $top_bars 0,outp]
+    set outn_bar [dict get $top_bars 0,outn]
+    set run [expr {[dict get $joins outp] + $out_x}]
+    draw_wire m5 $m5_width [list -$out_x $outp_bar [dict get $joins outp] $outp_bar]
+    set outn_end [dict get $bar_ends 0,outn]
+    draw_wire m5 $m5_width [list [expr {$outn_end - $run}] $outn_bar $outn_end $outn_bar]
     foreach net {outp outn} sign {-1 1} {
-        set x [expr {$sign * [dict get $side_columns out]}]
-        set bar [dict get $top_bars 0,$net]
-        sig_column $net $x $bar pin
-        draw_via $x $bar m3 m5
+        set x [expr {$sign * $out_x}]
+        sig_column $net $x "" pin
+        draw_via $x [dict get $top_bars 0,$net] m3 m5
     }
 
     # COLUMNS
@@ -652,7 +665,6 @@ proc sig_draw {} {
 
     # PINS
 
-    set part_top 50.5
     sig_route $part_top
     foreach {net x} $centre_pins {
         sig_pin $net $x $part_top
@@ -672,10 +684,11 @@ proc sig_draw {} {
         pin $net $layer $x $y
     }
 
-    # The power columns reach past a narrow array.
-    set part_half [expr {max($array_right, [lindex [sig_power_span vdd] 1] + 1.0)}]
-    set part_box(sig) [list [ongrid -$part_half] [ongrid [expr {[dict get $top_bars 1,outp] - $m5_width / 2.0}]] \
+    set part_box(sig) [list [ongrid -$part_half] [ongrid [expr {$side_bottom - 0.25}]] \
         [ongrid $part_half] $part_top]
+    set part_under(sig) [list [ongrid $array_left] \
+        [ongrid [expr {[dict get $top_bars 1,outp] - $m5_width / 2.0}]] \
+        [ongrid $array_right] [ongrid [expr {[dict get $top_bars 0,outn] + $m5_width / 2.0}]]]
     set part_pins(sig) $sig_pins
 }
 
