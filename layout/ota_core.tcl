@@ -20,63 +20,47 @@ source $core_root/layout/lib.tcl
 # its top edge, listed in part_pins. The globals that a part leaves are dropped
 # before the next part is drawn, so no part reads another's. The signal path
 # hangs its Ahuja array under the common-mode part (part_under), so it is drawn
-# after that part and reads its box.
+# after that part and reads its box. cm_lift is how far the common-mode part's
+# top stands above the signal path's.
 
 array set part_box {}
 array set part_pins {}
 array set part_under {}
 set part_gap 2.0
+set cm_lift 0.0
 set parts {trim sig cm}
-foreach core_part {trim cm sig} {
-    set core_globals [info globals]
-    load ota_$core_part
-    source $core_root/layout/$core_part.tcl
+
+proc draw_part {part} {
+    global core_root
+    set before [info globals]
+    if {[cellname list exists ota_$part] ne "0"} {
+        cellname delete ota_$part
+    }
+    load ota_$part
+    uplevel #0 [list source $core_root/layout/$part.tcl]
     foreach name [info globals] {
-        if {$name ni $core_globals && $name ne "core_globals"} {
-            unset $name
+        if {$name ni $before} {
+            uplevel #0 [list unset $name]
         }
     }
 }
+
+foreach part {trim cm sig} {
+    draw_part $part
+}
 load ota_core
 
-# Tops are aligned under the channel, so every stub into it is short.
-set tallest 0.0
-foreach part $parts {
-    lassign $part_box($part) left bottom right top
-    if {[info exists part_under($part)]} {
-        set bottom [expr {min($bottom, [lindex $part_under($part) 1])}]
-    }
-    set depth($part) [expr {$top - $bottom}]
-    set tallest [expr {max($tallest, $depth($part))}]
-}
+# The channel runs over the top rows of the trim and common-mode parts, which
+# carry no met4 there, so their tops reach the top edge. The signal path has
+# capacitor plates on met4 up to its top, so its top stays under the channel.
+set channel_over {trim cm}
 set x 0.0
 foreach part $parts {
     lassign $part_box($part) left bottom right top
-    set base [ongrid [expr {$tallest - $depth($part)}]]
-    set base [expr {$base + $depth($part) - ($top - $bottom)}]
-    set offset($part) [list [expr {$x - $left}] [expr {$base - $bottom}]]
-    box values [ongrid $x]um ${base}um [ongrid $x]um ${base}um
-    getcell ota_$part child [ongrid $left]um [ongrid $bottom]um
-    identify x_$part
+    set dx($part) [expr {$x - $left}]
     set x [expr {$x + $right - $left + $part_gap}]
 }
 set core_right [expr {$x - $part_gap}]
-
-# Whatever a part hangs under its neighbour must stay inside that part's
-# width and one gap below it.
-foreach part [lrange $parts 0 end-1] next [lrange $parts 1 end] {
-    if {![info exists part_under($part)]} {
-        continue
-    }
-    lassign $part_under($part) left bottom right top
-    lassign $offset($part) dx dy
-    lassign $part_box($next) next_left next_bottom next_right next_top
-    lassign $offset($next) next_dx next_dy
-    if {$left + $dx < $next_left + $next_dx - 0.01 || $right + $dx > $next_right + $next_dx + 0.01
-            || $top + $dy > $next_bottom + $next_dy - $part_gap + 0.01} {
-        error "the array under $next does not fit"
-    }
-}
 
 # CHANNEL
 # One met4 track per net above the parts, packed left to right so that nets
@@ -98,13 +82,10 @@ set track_space 0.5
 set supply_width 3.0
 set shield_width 1.0
 
-set parts_top $tallest
 set stubs [dict create]
 foreach part $parts {
-    lassign $offset($part) dx dy
-    lassign $part_box($part) left bottom right top
     foreach {net px width} $part_pins($part) {
-        dict lappend stubs $net [list [expr {$px + $dx}] [expr {$top + $dy}] $width]
+        dict lappend stubs $net [list [expr {$px + $dx($part)}] $part $width]
     }
 }
 
@@ -125,7 +106,7 @@ dict for {net list} $stubs {
     set low 1e9
     set high -1e9
     foreach stub $list {
-        lassign $stub sx sy width
+        lassign $stub sx part width
         set low [expr {min($low, $sx - $width / 2.0)}]
         set high [expr {max($high, $sx + $width / 2.0)}]
     }
@@ -160,8 +141,9 @@ foreach span $spans {
 }
 set spans [lsort -real -index 1 $carried]
 
-# supplies, then the bands with a vss shield between two bands
-set y [expr {$parts_top + 1.5}]
+# supplies, then the bands with a vss shield between two bands, from the
+# channel floor up
+set y 1.5
 set track_y [dict create]
 set shields {}
 foreach net $supplies {
@@ -223,7 +205,60 @@ foreach band [list summing twins analog digital] {
     set drawn 1
     set y [expr {$y + [llength $ends] * ($track_width + $track_space)}]
 }
-set core_top [expr {$y - $track_space}]
+set channel_height [expr {$y - $track_space}]
+
+# The signal path is drawn again once the channel, and with it the lift of the
+# common-mode part, is known. Its pins do not move, so the channel holds.
+if {$cm_lift != $channel_height} {
+    set cm_lift $channel_height
+    draw_part sig
+    load ota_core
+}
+
+# PLACEMENT
+# The lowest part bottom is at y = 0.
+
+set floor 0.0
+foreach part $parts {
+    lassign $part_box($part) left bottom right top
+    if {[info exists part_under($part)]} {
+        set bottom [expr {min($bottom, [lindex $part_under($part) 1])}]
+    }
+    set depth($part) [expr {$top - $bottom}]
+    set lift [expr {$part in $channel_over ? $channel_height : 0.0}]
+    set floor [expr {max($floor, $depth($part) - $lift)}]
+}
+set floor [ongrid $floor]
+set core_top [expr {$floor + $channel_height}]
+foreach part $parts {
+    lassign $part_box($part) left bottom right top
+    set part_top($part) [expr {$part in $channel_over ? $core_top : $floor}]
+    set base [expr {$part_top($part) - ($top - $bottom)}]
+    set offset($part) [list $dx($part) [expr {$base - $bottom}]]
+    box values [ongrid [expr {$left + $dx($part)}]]um ${base}um [ongrid [expr {$left + $dx($part)}]]um ${base}um
+    getcell ota_$part child [ongrid $left]um [ongrid $bottom]um
+    identify x_$part
+}
+dict for {net ys} $track_y {
+    dict set track_y $net [lmap ty $ys {expr {$ty + $floor}}]
+}
+set shields [lmap ty $shields {expr {$ty + $floor}}]
+
+# Whatever a part hangs under its neighbour must stay inside that part's
+# width and one gap below it.
+foreach part [lrange $parts 0 end-1] next [lrange $parts 1 end] {
+    if {![info exists part_under($part)]} {
+        continue
+    }
+    lassign $part_under($part) left bottom right top
+    lassign $offset($part) part_dx part_dy
+    lassign $part_box($next) next_left next_bottom next_right next_top
+    lassign $offset($next) next_dx next_dy
+    if {$left + $part_dx < $next_left + $next_dx - 0.01 || $right + $part_dx > $next_right + $next_dx + 0.01
+            || $top + $part_dy > $next_bottom + $next_dy - $part_gap + 0.01} {
+        error "the array under $next does not fit"
+    }
+}
 
 foreach span $spans {
     lassign $span net low high
@@ -238,12 +273,16 @@ foreach span $spans {
         set track [expr {$ty in $shields ? $shield_width : $width}]
         paint_rect m4 $low [expr {$ty - $track / 2.0}] $high [expr {$ty + $track / 2.0}]
     }
-    set top_y [lindex [lsort -real $ys] end]
+    set sorted [lsort -real $ys]
+    set low_y [lindex $sorted 0]
+    set top_y [lindex $sorted end]
+    set low_width [expr {$low_y in $shields ? $shield_width : $width}]
     set top_width [expr {$top_y in $shields ? $shield_width : $width}]
     foreach stub [dict get $stubs $net] {
-        lassign $stub sx sy stub_width
-        paint_rect m3 [expr {$sx - $stub_width / 2.0}] [expr {$sy - 0.5}] \
-            [expr {$sx + $stub_width / 2.0}] [expr {$top_y + $top_width / 2.0}]
+        lassign $stub sx part stub_width
+        set sy $part_top($part)
+        paint_rect m3 [expr {$sx - $stub_width / 2.0}] [expr {min($sy - 0.5, $low_y - $low_width / 2.0)}] \
+            [expr {$sx + $stub_width / 2.0}] [expr {max($sy, $top_y + $top_width / 2.0)}]
         foreach ty $ys {
             set track [expr {$ty in $shields ? $shield_width : $width}]
             centre_box $sx $ty [expr {max(0.32, $stub_width - 0.1)}] [expr {max(0.32, $track - 0.1)}]
@@ -253,7 +292,8 @@ foreach span $spans {
 }
 
 foreach net $lone {
-    lassign [lindex [dict get $all_stubs $net] 0] sx sy stub_width
+    lassign [lindex [dict get $all_stubs $net] 0] sx part stub_width
+    set sy $part_top($part)
     paint_rect m3 [expr {$sx - $stub_width / 2.0}] [expr {$sy - 0.5}] \
         [expr {$sx + $stub_width / 2.0}] $core_top
 }
@@ -276,7 +316,7 @@ foreach span $spans {
     }
 }
 foreach net $lone {
-    lassign [lindex [dict get $all_stubs $net] 0] sx sy stub_width
+    lassign [lindex [dict get $all_stubs $net] 0] sx part stub_width
     set index [lsearch $ports $net]
     if {$index < 0} {
         pin $net m3 $sx [expr {$core_top - 0.1}]

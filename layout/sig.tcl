@@ -260,7 +260,7 @@ proc sig_row {row type w l y cells tracks gate_tracks ring} {
 # Everything is drawn inside one procedure, so that its variables stay out of
 # the way of the other parts' scripts sourced in the same session.
 proc sig_draw {} {
-    global sig_tracks sig_columns sig_buses sig_pins part_box part_pins part_under part_gap
+    global sig_tracks sig_columns sig_buses sig_pins part_box part_pins part_under part_gap cm_lift
     set sig_tracks {}
     set sig_columns {}
     set sig_buses {}
@@ -542,7 +542,7 @@ proc sig_draw {} {
 
     # The upper row's outer bar stays one part gap under the common-mode part.
     set part_top 50.5
-    set cap_y [expr {$part_top - ($cm_top - $cm_bottom) - $part_gap - $far_bar - $m5_width / 2.0}]
+    set cap_y [expr {$part_top + $cm_lift - ($cm_top - $cm_bottom) - $part_gap - $far_bar - $m5_width / 2.0}]
     set cap_rows {
         0 {units {a b b a} side 1}
         1 {units {b a a b} side -1}
@@ -618,18 +618,24 @@ proc sig_draw {} {
     sig_column sb $sb_x
 
     # The sink tracks run out past the power column on m2, under the side
-    # units, and drop on m3 to the left ends of the bars. sb drops nearer the
-    # part, so that it never crosses the sa bar above its own.
+    # units, and rise or drop on m3 to the left ends of the bars. The net that
+    # moves across the other's track level turns nearer the part, so that
+    # neither column crosses the other net's track or bar.
     set sink_tracks [dict create sa [expr {$sink_y - 0.8}] sb [expr {$sink_y - 2.4}]]
-    set drops [dict create sa [expr {$part_half - 0.25}] sb [expr {$part_half - 1.45}]]
+    set inner [expr {$part_half - 1.45}]
+    set outer [expr {$part_half - 0.25}]
+    if {$cap_y + 1.0 < $sink_y - 2.4} {
+        set drops [dict create sa $outer sb $inner]
+    } elseif {$cap_y - 1.0 > $sink_y - 0.8} {
+        set drops [dict create sa $inner sb $outer]
+    } else {
+        error "the Ahuja bars at $cap_y cross the sink tracks"
+    }
     dict for {net bar} $bottom_bars {
-        set sink_track [dict get $sink_tracks $net]
         set x [dict get $drops $net]
-        if {$bar + $bar_width / 2.0 > $sink_track - 0.5} {
-            error "the $net bar at $bar is not below the sink track at $sink_track"
-        }
+        set sink_track [dict get $sink_tracks $net]
         sig_track $net $sink_track 0 [expr {$x + 0.25}]
-        sig_column $net $x $bar
+        sig_column $net $x [expr {min($bar, $sink_track)}] [expr {max($bar, $sink_track)}]
         draw_wire m3 $bar_width [list $x $bar [expr {$array_right - 0.4}] $bar]
     }
 
