@@ -63,9 +63,9 @@ foreach part $parts {
 set core_right [expr {$x - $part_gap}]
 
 # CHANNEL
-# One met4 track per net above the parts, packed left to right so that nets
-# whose spans do not overlap share a height. Stubs rise on met3 to their own
-# track only, so crossing a track of another net makes no contact.
+# One met4 track per net along the top, packed left to right so that nets
+# whose spans do not overlap share a height. Stubs reach their own track only,
+# so crossing a track of another net makes no contact.
 # The tracks form three bands, the summing nodes next to the supplies, then the
 # other analog nets, then the clocks and the trim code, with a vss shield
 # between bands. A clock track beside inp once put 5 fF on one summing node
