@@ -326,12 +326,13 @@ proc cm_draw {} {
     # of the two pairs take the net of their strips (ea, vref2) on the gate.
     set nmos_row {
         {
-            error_tail sky130_fd_pr__nfet_01v8 4.5 2 2 {et vss st} {vbn vbn}
+            error_tail sky130_fd_pr__nfet_01v8 2.25 2 2 {et1 vss et2} {vbn vbn}
             error_pair sky130_fd_pr__nfet_01v8_lvt 4 1 6
-                {ea ea et eb et ea ea} {ea x1p vref1 vref1 x1n ea}
+                {ea ea et1 eb et2 ea ea} {ea x1p vref1 vref1 x1n ea}
             static_pair sky130_fd_pr__nfet_01v8_lvt 4 1 6
                 {vref2 vref2 st sg st vref2 vref2} {vref2 vcm r2d r2d vcm vref2}
             fixed_sink sky130_fd_pr__nfet_01v8 5.3 2 1 {cmn vss} {vbn}
+            static_tail sky130_fd_pr__nfet_01v8 4.5 2 1 {st vss} {vbn}
         } {
             switches_p sky130_fd_pr__nfet_01v8_lvt 0.42 0.35 2 {vref2 tp vctl} {cm1 cm2}
             switches_out sky130_fd_pr__nfet_01v8_lvt 0.42 0.35 4
@@ -348,7 +349,7 @@ proc cm_draw {} {
         {
             error_load_a sky130_fd_pr__pfet_01v8_lvt 4 2 2 {cmn vdd ea} {ea ea}
             error_load_b sky130_fd_pr__pfet_01v8_lvt 4 2 2 {eb vdd ebd} {eb eb}
-            fixed_source sky130_fd_pr__pfet_01v8 6.25 2 1 {cmn vdd} {vbp}
+            fixed_source sky130_fd_pr__pfet_01v8 8.08 2 1 {cmn vdd} {vbp}
         } {
             switches_p_b sky130_fd_pr__pfet_01v8_lvt 1 0.35 2 {vref2 tp vctl} {cm1b cm2b}
             switches_out_b sky130_fd_pr__pfet_01v8_lvt 1 0.35 4
@@ -454,9 +455,9 @@ proc cm_draw {} {
 
     # RESISTOR PLAN
 
-    # R_cmd is two series segments of 42.5 um under the capacitor channel.
+    # R_cmd is two series segments of 21.25 um under the capacitor channel.
     # Its dcm end rises into the gate channel, clear of the gate stubs.
-    set resistor_length 42.5
+    set resistor_length 21.25
     set reach [expr {$resistor_length / 2.0 + 1.0}]
     set gate_xs {}
     foreach device $cm_plan(devices,nmos) {

@@ -34,7 +34,7 @@ proc sig_closer {centre a b} {
 # nearest one. A column with no ends given spans the tracks of its net that it
 # crosses, and "pin" takes it to the top edge.
 proc sig_route {top_edge} {
-    global sig_tracks sig_columns sig_buses
+    global sig_tracks sig_columns sig_buses sig_stacked
     set placed {}
     foreach layer {m2 m4} records [list $sig_tracks $sig_buses] {
         foreach record $records {
@@ -83,7 +83,18 @@ proc sig_route {top_edge} {
         paint_rect m3 [expr {$x - $half}] [expr {$bottom - 0.25}] [expr {$x + $half}] $top
         foreach item $ys {
             lassign $item y layer
-            if {$y >= $bottom - 0.01 && $y <= $top + 0.01} {
+            if {$y < $bottom - 0.01 || $y > $top + 0.01} {
+                continue
+            }
+            # A bus that overlaps a stacked via of its column is joined there.
+            set joined 0
+            foreach via $sig_stacked {
+                lassign $via via_net via_x via_y
+                if {$via_net eq $net && abs($via_x - $x) < 0.01 && abs($via_y - $y) < 0.5} {
+                    set joined 1
+                }
+            }
+            if {!$joined} {
                 draw_via $x $y $layer m3
             }
         }
@@ -260,10 +271,11 @@ proc sig_row {row type w l y cells tracks gate_tracks ring} {
 # Everything is drawn inside one procedure, so that its variables stay out of
 # the way of the other parts' scripts sourced in the same session.
 proc sig_draw {} {
-    global sig_tracks sig_columns sig_buses sig_pins part_box part_pins part_under part_gap cm_lift
+    global sig_tracks sig_columns sig_buses sig_stacked sig_pins part_box part_pins part_under part_gap cm_lift
     set sig_tracks {}
     set sig_columns {}
     set sig_buses {}
+    set sig_stacked {}
     set sig_pins {}
 
     # INPUT PAIR
@@ -369,11 +381,11 @@ proc sig_draw {} {
     # halves alternate A B A B in diffusions of their own, with a shorted dummy
     # at each end, so that fa and fb see the same strips. The reset switches are
     # split for the same reason, and each load sits on its own half.
-    set pmos_ring {-10.0 9.0 10.0 48.0}
+    set pmos_ring {-10.0 9.0 10.0 50.0}
     set pmos_sides [list [expr {[lindex $pmos_ring 0] - 0.085}] [expr {[lindex $pmos_ring 2] + 0.085}]]
 
     # sources
-    sig_row source sky130_fd_pr__pfet_01v8 6.58 1 42.9 {
+    sig_row source sky130_fd_pr__pfet_01v8 8.5 1 43.9 {
         {0 {vdd vdd fa vdd fb vdd fb vdd fa vdd vdd} {vdd vbp vbp vbp vbp vbp vbp vbp vbp vdd}}
     } {vdd 0 fa 1.6 fb -1.6} {vbp {top 0.7}} $pmos_sides
 
@@ -447,7 +459,7 @@ proc sig_draw {} {
     # degeneration resistors
     foreach name {R_sinka R_sinkb} net {da db} side {-1 1} {
         set x [expr {12.5 * $side}]
-        lassign [sig_place_resistor $name 1 9 $x $sink_y] upper lower
+        lassign [sig_place_resistor $name 1 4.5 $x $sink_y] upper lower
         set track_y [expr {$sink_y + ($net eq "da" ? 2.4 : 0.8)}]
         draw_via $x $upper m1 m2
         draw_wire m2 0.4 [list $x $upper $x $track_y]
@@ -653,6 +665,7 @@ proc sig_draw {} {
         set x [expr {$sign * $out_x}]
         sig_column $net $x "" pin
         draw_via $x [dict get $top_bars 0,$net] m3 m5
+        lappend sig_stacked [list $net $x [dict get $top_bars 0,$net]]
     }
 
     # COLUMNS

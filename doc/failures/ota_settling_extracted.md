@@ -18,4 +18,4 @@ We tried these on the extracted netlist of the settling bench at ss_hot, with th
 | Ahuja units 14.0 um, x1 units 12.9 um | 0.048 % | 395.8 uVrms |
 | Ahuja units 14.0 um, five output units of 11.93 um | 0.034 % | 394.6 uVrms |
 
-Trimming the load capacitors back to their schematic totals does not help, so the loss comes from the larger effective Cc and the slower nondominant poles, not from the loads. The core now has four 14 um Ahuja units a side (1.51 pF drawn, about 1.6 pF with the plate wiring) and five output units. The noise estimate at ff_hot then has about 1.3 % of margin, which is the tightest figure of the design. After the output replica was made to follow x1 and the first stage's fixed current was resized, it read 397.9 uVrms at ff_hot (0.5 % of margin) in the CI run of the README, and three of ten mismatch seeds exceed 400 uVrms there (doc/seeds/noise_settling.md), which is still open.
+Trimming the load capacitors back to their schematic totals does not help, so the loss comes from the larger effective Cc and the slower nondominant poles, not from the loads. The core now has four 14 um Ahuja units a side (1.51 pF drawn, about 1.6 pF with the plate wiring) and five output units. The noise estimate at ff_hot then has about 1.3 % of margin, which is the tightest figure of the design. After the output replica was made to follow x1 and the first stage's fixed current was resized, it read 397.9 uVrms at ff_hot (0.5 % of margin), and three of ten mismatch seeds exceeded 400 uVrms there. The wider folding sources later raised the cascode current and brought it down again (doc/failures/ota_fold_node_slew.md, doc/seeds/noise_settling.md).
