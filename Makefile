@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/ota_core.tcl layout/lib.tcl layout/trim.tcl layout/sig.tcl layout/cm.tcl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout layout-png flow-png datasheet test signoff check stage seeds-startup-loop seeds-trim crossings clean
+.PHONY: all netlists rtl layout layout-png flow-png datasheet test signoff check stage seeds-startup-loop seeds-trim seeds-rows crossings clean
 
 all: netlists rtl layout
 
@@ -101,10 +101,14 @@ SPREAD = python3 benches/seed_spread.py --corners $(SEED_CORNERS) --samples $(SE
 
 seeds-startup-loop: all
 	$(SPREAD) --out $(or $(SEED_OUT),doc/seeds/startup_loop.md) \
-		startup:vocm_error_mv,settle_us,x1cm_error_mv,x1cm_settle_us loop:cm_pm_deg,cm_out_pm_deg,cm_first_pm_deg
+		startup:vocm_error_mv,settle_us,x1cm_error_mv,x1cm_settle_us loop:pm_deg,cm_pm_deg,cm_out_pm_deg,cm_first_pm_deg
 
 seeds-trim: all
 	$(SPREAD) --out $(or $(SEED_OUT),doc/seeds/trim.md) trim:step_max_mv,span_mv
+
+seeds-rows: all
+	$(SPREAD) --out $(or $(SEED_OUT),doc/seeds/rows.md) \
+		openloop:gain_db settling:error_pct noise:total_uvrms function:error_pct_fs,power_mw
 
 # CROSSINGS
 # Outside CI, like the spreads above. CROSSINGS_RUNS moves signoff's run folders.

@@ -28,8 +28,10 @@ def sample_figures(folder, bench, corner, samples):
     """{seed: figures} of each sample's log; a sample without a log maps to None."""
     found = {}
     for seed in range(1, samples + 1):
-        log = Path(folder) / "spec" / bench / f"{corner}_sample_{seed}" / "run.log"
-        found[seed] = stagesim.figures(log.read_text(errors="replace")) if log.is_file() else None
+        run = Path(folder) / "spec" / bench / f"{corner}_sample_{seed}"
+        # A deck bench leaves run.log and a command bench command.log.
+        logs = [log for log in (run / "run.log", run / "command.log") if log.is_file()]
+        found[seed] = stagesim.figures(logs[0].read_text(errors="replace")) if logs else None
     return found
 
 

@@ -37,6 +37,15 @@ class Spread(unittest.TestCase):
         self.assertEqual(rows, [("trim", "step_max_mv", "tt", [0.52])])
         self.assertIn("| trim.step_max_mv | tt | 1 of 3 |", seed_spread.table(rows, 3))
 
+    def test_command_bench_log(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "spec", "noise", "ff_hot_sample_1", "command.log")
+            path.parent.mkdir(parents=True)
+            path.write_text("ktc_uvrms = 212.5\ntotal_uvrms = 383.5\n")
+            rows, missing = seed_spread.collect(folder, [("noise", "total_uvrms")], ["ff_hot"], 1)
+        self.assertEqual(missing, [])
+        self.assertEqual(rows, [("noise", "total_uvrms", "ff_hot", [383.5])])
+
     def test_bad_figure_list(self):
         with self.assertRaises(ValueError):
             seed_spread.parse_wanted(["trim"])
