@@ -70,7 +70,7 @@ proc trim_tap_row {x1 x2 y} {
 
 # GEOMETRY
 
-set ring_right 93.5
+set ring_right 89.5
 
 set unit_pitch_x 8.9
 set unit_pitch_y 1.65
@@ -80,7 +80,7 @@ set unit_gap 0.75
 set unit_columns 9
 set unit_rows 23
 
-set channel {tgate 85.6 tref 86.4 trep_k 87.2 trep_g 88.0 trep_a 88.8 trep_b 89.6 vbn 90.9 vcm 93.0}
+set channel {tgate 80.6 tref 81.4 trep_k 82.2 trep_g 83.0 trep_a 83.8 trep_b 84.6 vbn 85.9 vcm 88.0}
 proc trim_channel {net} {
     global channel
     dict get $channel $net
