@@ -1,6 +1,6 @@
 # Core area attempts
 
-The drawn core started at 242.2 x 194.5 um (47,110 um2) against the plan's budget of 25,000 um2. We made three changes of the floorplan, each on top of the one before, and kept all three. Device sizes, the schematic and the insides of the trim and common-mode parts were left as they were.
+The drawn core started at 242.2 x 194.5 um (47,110 um2) against the plan's budget of 25,000 um2. We first made three changes of the floorplan (attempts 1 to 3) and then three changes inside the parts (attempts 4 to 6), each on top of the one before, and kept all six. Device sizes and the schematic were left as they were. The common-mode part has not been changed.
 
 Every figure below comes from the same three commands, run from the project root after the change:
 
@@ -14,8 +14,12 @@ Every figure below comes from the same three commands, run from the project root
 | 1, lone stubs and 2 um gaps | 238.2 x 181.5 | 43,236 | pass | pass | -0.69 % | +1.26 % | -0.54 % |
 | 2, Ahuja array under the common-mode part | 238.2 x 164.9 | 39,278 | pass | pass | -0.69 % | +1.41 % | -0.81 % |
 | 3, channel over the trim and common-mode parts | 238.2 x 144.4 | 34,395 | pass | pass | -0.49 % | +1.84 % | -0.53 % |
+| 3, rerun before attempt 4 | 238.2 x 144.4 | 34,395 | pass | pass | -0.42 % | +1.76 % | -0.71 % |
+| 4, trim mirror and array lowered | 238.2 x 139.5 | 33,228 | pass | pass | -0.42 % | +1.76 % | -0.71 % |
+| 5, x1 and output capacitors over the device column | 222.1 x 139.5 | 30,982 | pass | pass | -0.11 % | -0.73 % | -0.80 % |
+| 6, trim channel tracks packed | 218.6 x 139.5 | 30,494 | pass | pass | -0.11 % | -0.76 % | -0.80 % |
 
-The best clean layout is attempt 3. LVS matches 315 devices and 23 ports in it, and `signoff run signoff/ota_core.toml --only drawn` also passes its extraction, with 3,761 fF of wiring capacitance.
+The best clean layout is attempt 6. LVS matches 316 devices and 23 ports in it, and `signoff run signoff/ota_core.toml --only drawn` also passes its extraction, with 3,894 fF of wiring capacitance.
 
 ## Attempt 1: lone stubs and narrower gaps
 
@@ -43,16 +47,43 @@ The core came to 238.2 x 144.4 um, 34,395 um2. The sa/sb margin shrank to +1.84 
 
 The fault patch of the crossed Ahuja connection was made again for the new routing. Each sink track now drops to the other half's bar. The patched copy builds and passes DRC and LVS against the patched schematic, so the fault is still left to the spec check. All four fault patches apply with `patch --dry-run`.
 
+## Attempt 4: trim mirror and array lowered
+
+The four divider taps (tdrive, vcm, tgate, tref) rose to m2 lines above the divider and under the mirror rows. They now drop to lines under the divider's top contacts and run right over the resistor bodies and under C_tfilt, which is allowed because the lines are on m2. The leftmost tap takes the lowest line, so that no riser crosses a line. The mirror rows, the tap row between them and the unit array, with everything above it, moved down by 5 um. The lower mirror row now stands 0.3 um above the divider's cell.
+
+The trim part fell from 144.4 um to 139.4 um and the core to 238.2 x 139.5 um, 33,228 um2. Only the trim part changed, so the twin-net figures are exactly those of attempt 3. It stopped there because the signal path with the Ahuja array under the common-mode part is 119.0 um deep below the channel, which is now the trim part's depth too.
+
+## Attempt 5: x1 and output capacitors over the device column
+
+The 18 units of C_x1 and C_out stood in one column on each side of the signal path. They now form two mirrored columns of nine over the device column, with the bottom-plate contacts meeting in the middle on an m4 bridge. The device rows have only m1 and m2 there, so the m3 that ran through the device column was moved out:
+
+- the 14 pin columns, the x1 and output columns and the tail and sa/sb joins stand in nine slots of 1 um pitch on each side, twins at mirrored slots (inp and inn innermost, then fa/fb, x1p/x1n, outp/outn);
+- the vss columns lie against the bottom plates and carry the vss sheet, and every signal slot is at least 0.4 um from that sheet, because it is wider than 3 um;
+- each row track that has no column of its net over it runs out on m2 to its net's slot, so x1p and x1n each have one column that serves the rows and the capacitor stubs;
+- the tail tracks of the pair and the tail device run out on m2 to a tail column on the left, which shares its slot with the sb join, since the two span different heights;
+- the sa join stands on the right and the sb join on the left, so the sb sink track now starts at its own column and runs across the part to its drop.
+
+The signal path's own column went from 70.5 um to 54.4 um wide and the core to 222.1 x 139.5 um, 30,982 um2. The first build failed DRC on the m3 spacing next to the vss sheet and on the m4 spacing between the two contact strips. Both were fixed before the figures above were taken. The longer sb track turned the sa/sb difference from +1.76 % to -0.73 %. The x1 nodes carry about 11 fF more wiring capacitance each (157.5 fF against 145.6 fF), because their row tracks now run out to the slots, and the outputs about 3 fF less. Both fault patches that touch `layout/sig.tcl` were made again for the new lines, with the same deliberate changes. The patched copies build and pass DRC and LVS against their patched schematics.
+
+## Attempt 6: trim channel tracks packed
+
+The trim part's own m3 channel tracks stood beside the unit array from 85.6 um to 93.0 um. They moved 5 um left, against the array's last column of tracks, and the p+ ring of the lower trim part moved in from 93.5 um to 89.5 um. The trim part is now 90.6 um wide, set by the n-well ring of its PMOS rows, and the core is 218.6 x 139.5 um, 30,494 um2. The twin-net figures moved by no more than 0.03 %. It stopped there because the PMOS source rows (twenty fingers of 4 um) and the unit array (nine units of 8 um length) set the width of the trim part.
+
 ## What stops the budget
 
-The height of the core is now the trim part's own height of 144.4 um, and the width is that of the three parts side by side. What is drawn already adds up to about 31,500 um2 (trim 13,600, signal path 8,350, common-mode part 6,350, Ahuja array 3,200) before the 4,900 um2 of channel. No placement of these parts as drawn can reach 25,000 um2. Further progress needs the parts themselves to shrink, which none of these attempts did:
+The core is 218.6 x 139.5 um, 30,494 um2, still 5,500 um2 over the budget. The height is set twice over, by the trim part (139.4 um) and by the signal path with the Ahuja array hung under the common-mode part (119.0 um below the channel), so neither alone can lower it. The width is that of the three parts side by side (90.6, 54.4 and 69.0 um with two gaps of 2 um).
 
-- a denser trim part, which is the tallest and widest part;
-- the common-mode capacitors over that part's own devices, which needs its met3 columns moved off the plates;
-- the side capacitors and the Ahuja array of the signal path over its device column, which has met3 columns over its whole height.
+We estimated the other changes inside the parts before choosing these three:
+
+- The common-mode capacitors (C_vctl and the second row) over that part's own devices would shorten the part by about 40 um, but it is neither the tallest part nor narrower than the Ahuja array under it, so the core would not shrink unless something else moves into the freed height. Its m3 columns, which run down to the capacitor channel, would also need to leave the plates.
+- C_tfilt already lies over the divider, so moving it over the unit array frees no area while the divider keeps its 31 um bodies. The unit array has seven m3 tracks per column over its whole height as well.
+- The trim part's width is set by the PMOS source rows and the unit array, and its height by the divider, the array and the PMOS rows. A narrower trim part needs the array or these rows folded.
+
+The budget therefore needs several of these together, for example the common-mode capacitors over their devices with the Ahuja array lifted, which only pays once the trim part is also shorter than the signal path, and a folded trim array.
 
 ## Not checked here
 
-- The open-loop spec rows, the stage benches and the fault check itself all run simulations, and none of them was run. The outputs carry about 11 fF more wiring capacitance and the summing nodes about 20 fF less than before.
+- The open-loop spec rows, the stage benches and the fault check itself all run simulations, and none of them was run, after attempt 3 or after attempts 4 to 6. The extracted benches were not rerun on the new layout. In attempts 1 to 3 the outputs gained about 11 fF of wiring capacitance and the summing nodes lost about 20 fF. In attempts 4 to 6 the x1 nodes gained about 11 fF each, the outputs lost about 3 fF, and the tail node gained a column and longer tracks.
 - The unit tests in tests/ were not run, since none of them reads the layout.
+- In attempts 4 to 6 only DRC, LVS, the extraction of `--only drawn` and the twin-net test were run, and the four fault patches were checked with `patch -p1 --dry-run`.
 - The clock stubs cross the twin tracks as before, but the twin tracks now also pass over the PMOS row of the common-mode part, whose gate tracks carry cm1b and cm2b on m2. Only the totals of the twin-net test were checked, not the coupling to each clock.
