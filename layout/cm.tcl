@@ -349,7 +349,7 @@ proc cm_draw {} {
         {
             error_load_a sky130_fd_pr__pfet_01v8_lvt 4 2 2 {cmn vdd ea} {ea ea}
             error_load_b sky130_fd_pr__pfet_01v8_lvt 4 2 2 {eb vdd ebd} {eb eb}
-            fixed_source sky130_fd_pr__pfet_01v8 8.08 2 1 {cmn vdd} {vbp}
+            fixed_source sky130_fd_pr__pfet_01v8 8.1 2 1 {cmn vdd} {vbp}
         } {
             switches_p_b sky130_fd_pr__pfet_01v8_lvt 1 0.35 2 {vref2 tp vctl} {cm1b cm2b}
             switches_out_b sky130_fd_pr__pfet_01v8_lvt 1 0.35 4

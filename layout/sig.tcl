@@ -3,22 +3,7 @@
 # Horizontal tracks run on m2 inside the rows, columns on m3 and the capacitor
 # stubs on m4. sig_route draws them last and puts a via wherever a column
 # meets a track or stub of its own net.
-# The x1 and output capacitors cover the device column, so every m3 column
-# stands outside them, one slot per net on a 1 um pitch. vss lies against the
-# bottom plates, and the signal slots count outwards from the first one.
-set sig_power_x {vss 14.79 vdd 26.2}
-set sig_slot0 16.5
-set sig_slots {
-    inp 0 inn 0 fa 1 fb 1 x1p 2 x1n 2 outp 3 outn 3 vbp 4 vbpc 4
-    vbnc 5 cmn 5 vbn 6 rst 6 rstb 7 vctl 7 tail 8 sb 8 sa 8
-}
-set sig_left {inp fa x1p outp vbp vbnc vbn rstb tail sb}
-
-proc sig_slot {net} {
-    global sig_slot0 sig_slots sig_left
-    set x [expr {$sig_slot0 + [dict get $sig_slots $net]}]
-    expr {$net in $sig_left ? -$x : $x}
-}
+set sig_power_x {vss 28.24 vdd 34.25}
 
 proc sig_track {net y left right {width 0.4}} {
     global sig_tracks
@@ -326,7 +311,11 @@ proc sig_draw {} {
         }
         foreach {net offset} [dict get $spec tracks] {
             set track($net,$row) [expr {$y + $offset}]
-            sig_track $net $track($net,$row) $left $right 0.5
+            if {$net eq "tail"} {
+                draw_wire m2 0.5 [list $left $track($net,$row) $right $track($net,$row)]
+            } else {
+                sig_track $net $track($net,$row) $left $right 0.5
+            }
         }
 
         # gates
@@ -358,12 +347,20 @@ proc sig_draw {} {
     foreach x $strips net {vss vss tail vss tail vss tail vss tail vss tail vss vss} {
         draw_via $x [expr {$net eq "tail" ? $tail_track : $vss_track}] m1 m2
     }
-    sig_track tail $tail_track [lindex $strips 2] [lindex $strips end-2] 0.6
+    draw_wire m2 0.6 [list [lindex $strips 2] $tail_track [lindex $strips end-2] $tail_track]
     draw_via $ring_left $vss_track m1 m2
     draw_via $ring_right $vss_track m1 m2
     sig_track vss $vss_track {*}[sig_power_span vss] 0.6
 
-    sig_column tail [sig_slot tail]
+    # The middle strip has its own via at x = 0, so the tail column lands on
+    # both sides of it.
+    draw_wire m3 0.5 [list 0 $track(tail,upper) 0 $tail_track]
+    foreach row {upper lower} {
+        draw_via 0 $track(tail,$row) m2 m3
+    }
+    draw_wire m3 0.5 [list [lindex $gates 5] $tail_track [lindex $gates 6] $tail_track]
+    draw_via [lindex $gates 5] $tail_track m2 m3
+    draw_via [lindex $gates 6] $tail_track m2 m3
 
     # gate and dummies
     foreach x [lrange $gates 1 end-1] {
@@ -384,20 +381,20 @@ proc sig_draw {} {
     # halves alternate A B A B in diffusions of their own, with a shorted dummy
     # at each end, so that fa and fb see the same strips. The reset switches are
     # split for the same reason, and each load sits on its own half.
-    set pmos_ring {-10.0 9.0 10.0 50.0}
+    set pmos_ring {-14.0 9.0 14.0 63.0}
     set pmos_sides [list [expr {[lindex $pmos_ring 0] - 0.085}] [expr {[lindex $pmos_ring 2] + 0.085}]]
 
     # sources
-    sig_row source sky130_fd_pr__pfet_01v8 8.5 1 43.9 {
+    sig_row source sky130_fd_pr__pfet_01v8 19 2 51.65 {
         {0 {vdd vdd fa vdd fb vdd fb vdd fa vdd vdd} {vdd vbp vbp vbp vbp vbp vbp vbp vbp vdd}}
     } {vdd 0 fa 1.6 fb -1.6} {vbp {top 0.7}} $pmos_sides
 
     # cascodes
-    sig_row pcas sky130_fd_pr__pfet_01v8_lvt 5 0.5 35.1 {
-        {-3.74 {fa fa x1p fa} {fa vbpc vbpc}}
-        {-1.115 {fb x1n fb} {vbpc vbpc}}
-        {1.115 {fa x1p fa} {vbpc vbpc}}
-        {3.74 {fb x1n fb fb} {vbpc vbpc fb}}
+    sig_row pcas sky130_fd_pr__pfet_01v8_lvt 7.5 0.75 36.35 {
+        {-4.615 {fa fa x1p fa} {fa vbpc vbpc}}
+        {-1.365 {fb x1n fb} {vbpc vbpc}}
+        {1.365 {fa x1p fa} {vbpc vbpc}}
+        {4.615 {fb x1n fb fb} {vbpc vbpc fb}}
     } {fa 1.8 x1p 0.6 x1n -0.6 fb -1.8} {vbpc {bottom 0.7}} $pmos_sides
 
     # reset switches
@@ -474,17 +471,18 @@ proc sig_draw {} {
 
     # X1 AND OUTPUT CAPACITORS
 
-    # Two columns of units, mirrored, cover the device column, where the rows
-    # have only m1 and m2. The B units are flipped, so both bottom-plate
-    # contacts meet in the middle. The bottom plates (vss) are joined into one
-    # sheet with the vss columns, and the top plates leave outwards on m4 for
-    # the x1 and output columns.
+    # One column of units on each side, mirrored, lies over the ring edges,
+    # where the rows have only m1 and m2. The B units are flipped, so both
+    # bottom-plate contacts face the middle. The bottom plates (vss) are joined
+    # into one sheet with the outer vss column, and the top plates leave
+    # outwards on m4 for the x1 and output columns.
     set side_unit 11.93
     set side_pitch 12.8
     set side_top 47.0
-    set side_inner 0.0
+    set side_inner 13.65
     set side_half [expr {($side_unit + 1.86) / 2.0}]
     set side_x [expr {$side_inner + $side_half}]
+    set side_columns {x1 30.0 out 31.5}
     set side_units {x1 x1 x1 x1 out out out out out}
     set side_bottom [expr {$side_top - ([llength $side_units] - 1) * $side_pitch - $side_unit - 0.4}]
 
@@ -497,14 +495,10 @@ proc sig_draw {} {
             set y [expr {$side_top - $side_unit / 2.0 - 0.2 - $row * $side_pitch}]
             set index [dict get $count $kind]
             dict incr count $kind
-            set cap [sig_place_capacitor C_${kind}${half}_$index $side_unit $side_unit $x $y [expr {$half eq "b"}]]
-
-            # The two contact strips face each other closer than the m4
-            # spacing, so they are bridged.
-            paint_rect m4 0 [dict get $cap contact_bottom] [dict get $cap contact] [dict get $cap contact_top]
+            sig_place_capacitor C_${kind}${half}_$index $side_unit $side_unit $x $y [expr {$half eq "b"}]
             set net [dict get $nets $kind]
             set plate [expr {$sign * ($side_inner + $side_half * 2 - 1.5)}]
-            set column [sig_slot $net]
+            set column [expr {$sign * [dict get $side_columns $kind]}]
             sig_bus $net $y [expr {min($plate, $column)}] [expr {max($plate, $column)}]
 
             # vss sheet
@@ -515,6 +509,11 @@ proc sig_draw {} {
             }
         }
 
+        # x1 column, joined to the middle one under the caps
+        set net [dict get $nets x1]
+        set column [expr {$sign * [dict get $side_columns x1]}]
+        sig_column $net $column
+        sig_track $net -20.5 [expr {min($sign * 5.0, $column)}] [expr {max($sign * 5.0, $column)}]
     }
 
     # AHUJA CAPACITORS
@@ -554,7 +553,7 @@ proc sig_draw {} {
     set far_bar [expr {$near_bar + $m5_width + $m5_space}]
 
     # The upper row's outer bar stays one part gap under the common-mode part.
-    set part_top 50.5
+    set part_top [expr {[lindex $pmos_ring 3] + 0.5}]
     set cap_y [expr {$part_top + $cm_lift - ($cm_top - $cm_bottom) - $part_gap - $far_bar - $m5_width / 2.0}]
     set cap_rows {
         0 {units {a b b a} side 1}
@@ -624,16 +623,14 @@ proc sig_draw {} {
         draw_wire m5 $m5_width [list $x [dict get $top_bars 0,$net] $x [dict get $top_bars 1,$net]]
     }
 
-    # sa and sb columns between the cascode and sink rows, on either side
-    set sa_x [sig_slot sa]
-    set sb_x [sig_slot sb]
+    # sa and sb columns between the cascode and sink rows
+    set sa_x -0.5
+    set sb_x 0.5
     sig_column sa $sa_x
     sig_column sb $sb_x
 
-    # The sink tracks run out past the power column on m2, under the x1 and
-    # output units, and rise or drop on m3 to the left ends of the bars. Each
-    # track starts at its net's own column, so sb, whose column is on the far
-    # side, runs the longer track. The net that
+    # The sink tracks run out past the power column on m2, under the side
+    # units, and rise or drop on m3 to the left ends of the bars. The net that
     # moves across the other's track level turns nearer the part, so that
     # neither column crosses the other net's track or bar.
     set sink_tracks [dict create sa [expr {$sink_y - 0.8}] sb [expr {$sink_y - 2.4}]]
@@ -649,7 +646,7 @@ proc sig_draw {} {
     dict for {net bar} $bottom_bars {
         set x [dict get $drops $net]
         set sink_track [dict get $sink_tracks $net]
-        sig_track $net $sink_track [expr {min(0, [sig_slot $net])}] [expr {$x + 0.25}]
+        sig_track $net $sink_track 0 [expr {$x + 0.25}]
         sig_column $net $x [expr {min($bar, $sink_track)}] [expr {max($bar, $sink_track)}]
         draw_wire m3 $bar_width [list $x $bar [expr {$array_right - 0.4}] $bar]
     }
@@ -657,7 +654,7 @@ proc sig_draw {} {
     # The upper row's bars run on over the signal path to the output columns,
     # outp to its own column and outn back by the same length, so that both
     # outputs carry the same wire.
-    set out_x [sig_slot outn]
+    set out_x [dict get $side_columns out]
     set outp_bar [dict get $top_bars 0,outp]
     set outn_bar [dict get $top_bars 0,outn]
     set run [expr {[dict get $joins outp] + $out_x}]
@@ -673,10 +670,8 @@ proc sig_draw {} {
 
     # COLUMNS
 
-    set centre_pins {}
-    foreach net {inp inn fa fb x1p x1n vbp vbpc vbnc cmn vbn rst rstb vctl} {
-        lappend centre_pins $net [sig_slot $net]
-    }
+    set centre_pins {inp -1 inn 1 fa -3 fb 3 x1p -5 x1n 5 vbp -7 vbpc 7 vbnc -9 cmn 9
+        vbn -11 rst 11 rstb -13 vctl 13}
     foreach {net x} $centre_pins {
         sig_column $net $x "" pin
     }
@@ -694,7 +689,7 @@ proc sig_draw {} {
         sig_pin $net $x $part_top
     }
     foreach net {outp outn} sign {-1 1} {
-        sig_pin $net [sig_slot $net] $part_top
+        sig_pin $net [expr {$sign * [dict get $side_columns out]}] $part_top
     }
     foreach net {vss vdd} {
         foreach x [sig_power_span $net] {
@@ -703,7 +698,7 @@ proc sig_draw {} {
     }
 
     # internal nets, named for extraction
-    foreach {net layer x y} [list sa m3 $sa_x -50.0 sb m3 $sb_x -50.0 tail m3 [sig_slot tail] -8.0 \
+    foreach {net layer x y} [list sa m3 $sa_x -50.0 sb m3 $sb_x -50.0 tail m3 0 -8.0 \
             da m2 -8.0 [expr {$sink_y + 2.4}] db m2 8.0 [expr {$sink_y + 0.8}]] {
         pin $net $layer $x $y
     }

@@ -70,17 +70,17 @@ proc trim_tap_row {x1 x2 y} {
 
 # GEOMETRY
 
-set ring_right 89.5
+set ring_right 93.5
 
 set unit_pitch_x 8.9
 set unit_pitch_y 1.65
 set unit_x0 5.2
-set unit_y0 49.5
+set unit_y0 54.5
 set unit_gap 0.75
 set unit_columns 9
 set unit_rows 23
 
-set channel {tgate 80.6 tref 81.4 trep_k 82.2 trep_g 83.0 trep_a 83.8 trep_b 84.6 vbn 85.9 vcm 88.0}
+set channel {tgate 85.6 tref 86.4 trep_k 87.2 trep_g 88.0 trep_a 88.8 trep_b 89.6 vbn 90.9 vcm 93.0}
 proc trim_channel {net} {
     global channel
     dict get $channel $net
@@ -117,15 +117,14 @@ for {set k 0} {$k < 3} {incr k} {
 # vss end to the ring
 trim_hline m1 0.3 -0.085 [lindex $bodies 0] $res_top
 
-# Taps drop to second-metal lines that run right over the resistor bodies,
-# so that the mirror rows sit just above the divider. The leftmost tap takes
-# the lowest line, so that no riser crosses a line.
+# Taps rise to second-metal lines that run right. The leftmost tap takes
+# the highest line, so that no riser crosses a line.
 set tdrive_x [expr {([lindex $bodies 41] + [lindex $bodies 42]) / 2.0}]
 set res_lines [list \
-    tdrive $tdrive_x 30.0 \
-    vcm [lindex $bodies 43] 30.8 \
-    tgate [lindex $filter_bodies 0] 31.6 \
-    tref [lindex $filter_bodies 3] 32.4]
+    tdrive $tdrive_x 40.6 \
+    vcm [lindex $bodies 43] 39.8 \
+    tgate [lindex $filter_bodies 0] 39.0 \
+    tref [lindex $filter_bodies 3] 38.2]
 foreach {net x y} $res_lines {
     draw_via $x $res_top m1 m2
     trim_vline m2 0.3 $x $res_top $y
@@ -258,8 +257,8 @@ draw_via $tdrive_drop $bottom m2 m3
 # Two rows crossed (A B B A over B A A B, A the diode M_trepmira) with a
 # dummy at each end. Pairs of fingers share a drain strip.
 set mirror_rows {
-    lower {y 39.5 drains {trep_k tref tref trep_k}}
-    upper {y 46.0 drains {tref trep_k trep_k tref}}
+    lower {y 44.5 drains {trep_k tref tref trep_k}}
+    upper {y 51.0 drains {tref trep_k trep_k tref}}
 }
 foreach {row spec} $mirror_rows {
     set y [dict get $spec y]
@@ -297,7 +296,7 @@ foreach {row spec} $mirror_rows {
     }
 }
 
-trim_tap_row 1.0 84.0 42.75
+trim_tap_row 1.0 84.0 47.75
 trim_tap_row 46.0 70.0 16.0
 
 # UNIT ARRAY

@@ -1,6 +1,6 @@
 # Core area attempts
 
-The drawn core started at 242.2 x 194.5 um (47,110 um2) against the plan's budget of 25,000 um2. We first made three changes of the floorplan (attempts 1 to 3) and then three changes inside the parts (attempts 4 to 6), each on top of the one before, and kept all six. Device sizes and the schematic were left as they were. The common-mode part has not been changed.
+The drawn core started at 242.2 x 194.5 um (47,110 um2) against the plan's budget of 25,000 um2. We first made three changes of the floorplan (attempts 1 to 3) and then three changes inside the parts (attempts 4 to 6), each on top of the one before. Device sizes and the schematic were left as they were in all six. Attempts 1 to 3 are kept. Attempts 4 to 6 reached 30,494 um2 but were not kept, because the extracted stage settled more slowly on them (see below). The core then grew again when the folding sources were made 2 um long and the PMOS cascodes 0.75 um (doc/failures/ota_source_length.md).
 
 Every figure below comes from the same three commands, run from the project root after the change:
 
@@ -19,7 +19,13 @@ Every figure below comes from the same three commands, run from the project root
 | 5, x1 and output capacitors over the device column | 222.1 x 139.5 | 30,982 | pass | pass | -0.11 % | -0.73 % | -0.80 % |
 | 6, trim channel tracks packed | 218.6 x 139.5 | 30,494 | pass | pass | -0.11 % | -0.76 % | -0.80 % |
 
-The best clean layout is attempt 6. LVS matches 316 devices and 23 ports in it, and `signoff run signoff/ota_core.toml --only drawn` also passes its extraction, with 3,894 fF of wiring capacitance.
+| kept: attempt 3 with the 2 um sources and 0.75 um PMOS cascodes | 238.2 x 152.0 | 36,202 | pass | pass | -0.41 % | +1.86 % | -0.65 % |
+
+The smallest clean layout was attempt 6, with 316 devices and 23 ports matched by LVS and 3,894 fF of wiring capacitance in `signoff run signoff/ota_core.toml --only drawn`.
+
+## Why attempts 4 to 6 were not kept
+
+The settling bench on the extracted core of the same circuit (the commit before attempt 4, with folding sources of 34 um at L = 1 um) read 0.0077 % at ss_hot and 0.0154 % at ff_hot on attempt 3 in its clean-clone CI run, and 0.0217 % and 0.0339 % on attempt 6 (`signoff sim signoff/sample_gain.toml settling noise --corner ss_hot,ff_hot`). With the 2 um sources the gap widened: 0.029 % at ss_hot and 0.043 % at ff_hot on attempt 6 against 0.017 % and 0.022 % on attempt 3, with the limit at 0.05 %. In the extracted netlists of the two layouts the capacitors over the device column and the tracks run out to their slots raise the coupling from fa to x1p from 6.7 to 12.8 fF, from fa to inp from 5.0 to 8.2 fF, from fa to vss from 7.6 to 21.1 fF and from x1p to outp from 13.2 to 19.5 fF, and the same on the other half. The step on attempt 6 came up through its final value near 70 ns and peaked about 0.04 % above it near 90 ns at ff_hot, where it came from below on attempt 3. Capacitors over the signal path would need the fold nodes and x1 routed clear of them, which was not tried.
 
 ## Attempt 1: lone stubs and narrower gaps
 
@@ -71,7 +77,7 @@ The trim part's own m3 channel tracks stood beside the unit array from 85.6 um t
 
 ## What stops the budget
 
-The core is 218.6 x 139.5 um, 30,494 um2, still 5,500 um2 over the budget. The height is set twice over, by the trim part (139.4 um) and by the signal path with the Ahuja array hung under the common-mode part (119.0 um below the channel), so neither alone can lower it. The width is that of the three parts side by side (90.6, 54.4 and 69.0 um with two gaps of 2 um).
+The kept core is 238.2 x 152.0 um, 36,202 um2. Its height is now the signal path's, whose PMOS ring holds the 19 um tall folding sources. On attempt 6 the core was 218.6 x 139.5 um, 30,494 um2, still 5,500 um2 over the budget. The height is set twice over, by the trim part (139.4 um) and by the signal path with the Ahuja array hung under the common-mode part (119.0 um below the channel), so neither alone can lower it. The width is that of the three parts side by side (90.6, 54.4 and 69.0 um with two gaps of 2 um).
 
 We estimated the other changes inside the parts before choosing these three:
 
@@ -83,7 +89,7 @@ The budget therefore needs several of these together, for example the common-mod
 
 ## Not checked here
 
-- The open-loop spec rows, the stage benches and the fault check itself all run simulations, and none of them was run, after attempt 3 or after attempts 4 to 6. The extracted benches were not rerun on the new layout. In attempts 1 to 3 the outputs gained about 11 fF of wiring capacitance and the summing nodes lost about 20 fF. In attempts 4 to 6 the x1 nodes gained about 11 fF each, the outputs lost about 3 fF, and the tail node gained a column and longer tracks.
+- Attempts 1 to 3 were simulated afterwards in the project's CI runs, and attempts 4 to 6 only in the settling and noise benches named above. During the attempts themselves no simulation was run. In attempts 1 to 3 the outputs gained about 11 fF of wiring capacitance and the summing nodes lost about 20 fF. In attempts 4 to 6 the x1 nodes gained about 11 fF each, the outputs lost about 3 fF, and the tail node gained a column and longer tracks.
 - The unit tests in tests/ were not run, since none of them reads the layout.
 - In attempts 4 to 6 only DRC, LVS, the extraction of `--only drawn` and the twin-net test were run, and the four fault patches were checked with `patch -p1 --dry-run`.
 - The clock stubs cross the twin tracks as before, but the twin tracks now also pass over the PMOS row of the common-mode part, whose gate tracks carry cm1b and cm2b on m2. Only the totals of the twin-net test were checked, not the coupling to each clock.

@@ -10,18 +10,17 @@ The picture is written by `make layout-png` (scripts/layout_png.py with the kit'
 
 | Part | Cell | Bounding box (um) | Contents |
 |---|---|---|---|
-| trim DAC | ota_trim | 90.6 x 139.4 | divider and C_tfilt at the bottom, the input-pair replica and its mirror, the unit array, the cascode row and the bit slices at the top |
-| signal path | ota_sig | 124.7 x 119.0 | input pair, tail, folding sources and cascodes, sinks, second stage and reset switches in the centre column, the x1 and output capacitors in two columns over it, the m3 columns in slots on each side, and the Ahuja capacitors to the right, under the common-mode part |
-| common-mode control | ota_cm | 69.0 x 90.6 | two C_vctl rows, the sense and switched capacitors, an NMOS row and a PMOS row with the error amplifier, the static loop, the replicas and the CMFB switches |
+| trim DAC | ota_trim | 94.1 x 144.4 | divider and C_tfilt at the bottom, the input-pair replica and its mirror, the unit array, the cascode row and the bit slices at the top |
+| signal path | ota_sig | 140.8 x 131.5 | input pair, tail, folding sources and cascodes, sinks, second stage and reset switches in the centre column, x1 and output capacitors in a column on each side, and the Ahuja capacitors to the right, under the common-mode part |
+| common-mode control | ota_cm | 69.0 x 91.2 | two C_vctl rows, the sense and switched capacitors, an NMOS row and a PMOS row with the error amplifier, the static loop, the replicas and the CMFB switches |
 
-The bounding boxes are read from the GDS of `make layout` with KLayout. The signal path's own column is 54.4 x 118.5 um, and its box takes in the Ahuja array. The whole core is 218.6 x 139.5 um. signoff's area figure is 30,494 um2, still over the plan's 25,000 um2 budget, so the area stays on the pending list. The floorplan and part changes that brought it down from 47,110 um2, and what limits it now, are in the note on core area attempts.
+The bounding boxes are read from the GDS of `make layout` with KLayout. The signal path's box takes in the Ahuja array. The whole core is 238.2 x 152.0 um. signoff's area figure is 36,202 um2, still over the plan's 25,000 um2 budget, so the area stays on the pending list. The floorplan changes that brought it down from 47,110 um2, the later ones that were not kept, and what limits it now, are in the note on core area attempts. The folding sources are 2 um long and 19 um wide a finger, which makes the PMOS ring 28 um wide and 54 um tall, and the signal path, not the trim part, now sets the core's height.
 
 The parts stand 2 um apart. The trim and common-mode parts reach the top edge, and the channel runs over their top rows, which hold no met4. The signal path carries met4 up to its top, so it stands under the channel. The common-mode part is drawn first. The signal path reads its box and hangs the Ahuja array one gap below it, and the top script draws the signal path again once the channel height, and so the lift of the common-mode part, is known.
 
 - The signal path is mirrored about one vertical axis. The input pair is ABBA over BAAB with end dummies, the folding sources, both cascodes and the sinks are interdigitated with end dummies, and each half's driver and load sit beside its own capacitors.
 - The 63 trim units, the 82 reference units and 62 dummy units form one array of 9 x 23 cells. Bit 0 is the centre cell, every bit is mirrored about the centre row and column, and the outer ring holds dummies.
-- Every capacitor is an array of equal cap_mim_m3_1 units, with the top plate (the schematic's first terminal) on the high-impedance node. The Ahuja units are crossed in two rows, and their spacing, bars and stubs follow the unit size. sa and sb reach their bars from the sink row on m2 tracks under the x1 and output capacitors, and the upper outp and outn bars run on over the signal path, by equal lengths, to the output columns.
-- The x1 and output capacitors cover the device rows of the signal path, which carry only m1 and m2 under them. Each net of the signal path has one m3 column in a slot beside the capacitors, twins in mirrored slots, and its row tracks run out on m2 to that slot. The vss columns lie against the bottom plates, and the signal slots keep 0.4 um from them.
+- Every capacitor is an array of equal cap_mim_m3_1 units, with the top plate (the schematic's first terminal) on the high-impedance node. The Ahuja units are crossed in two rows, and their spacing, bars and stubs follow the unit size. sa and sb reach their bars from the sink row on m2 tracks under the side capacitors, and the upper outp and outn bars run on over the signal path, by equal lengths, to the output columns.
 - NMOS sit in p+ rings on vss and PMOS in n-well rings on vdd. There is one ground.
 - Every dummy has drain, gate and source on one net, so LVS drops it. Where a dummy shares a strip with a signal net its gate is tied to that strip with a short first-metal jog.
 
@@ -44,8 +43,8 @@ The bands came from the first extracted runs. A cm1b track beside inp put 5 fF o
 |---|---|---|
 | Magic drc(full) and the kit's KLayout deck | 0 | `signoff run signoff/ota_core.toml --only drawn` |
 | LVS | 316 devices and 23 ports match | same run |
-| Wiring capacitance | 3,894 fF | same run |
-| Twin nets, extracted capacitance | x1p 157.5 / x1n 157.7 fF (-0.1 %), sa 148.8 / sb 149.9 fF (-0.8 %), outp 311.7 / outn 314.2 fF (-0.8 %) | `make layout`, then `python3 layout/twin_nets.py build/layout/ota_core_pex.spice` (a test of `make test`, limit 2 %) |
+| Wiring capacitance | 3,904 fF | same run |
+| Twin nets, extracted capacitance | x1p 149.0 / x1n 149.6 fF (-0.4 %), sa 146.3 / sb 143.6 fF (+1.9 %), outp 316.5 / outn 318.6 fF (-0.7 %) | `make layout`, then `python3 layout/twin_nets.py build/layout/ota_core_pex.spice` (a test of `make test`, limit 2 %) |
 
 ## Kit procedures
 
@@ -55,7 +54,6 @@ Traps met while drawing:
 
 - `sky130::guard_ring` leaves a `FIXED_BBOX` property on the edit cell, which must be removed or the cell keeps the ring's box.
 - A via4 drawn over a capacitor's top-plate contact fails Magic DRC in the hierarchy, so top plates leave on met4 and take their via4 outside the capm. Any met3 of another net stays 1.34 um from a capm.
-- Two units whose bottom-plate contacts face each other leave their m4 strips closer than the m4 spacing, so the strips are bridged on m4.
 - Magic has its own commands named `port`, `wire`, `grid`, `path` and `route`, so no procedure may take those names.
 - The part drawings leave globals behind, so the top script drops every global that a part created before the next part is drawn. A part drawn again has its cell deleted first.
 - The kit has no draw procedure for a 1 um res_high_po. R_sinka, R_sinkb and R_cmd are drawn with the 0.69 um procedure given w 1.0, which Magic extracts as res_high_po with w 1.

@@ -6,4 +6,4 @@ We widened the sources from 26.3 um to 34 um (about 114 uA at tt), above the who
 
 The larger cascode current also lowered the hold-phase noise, because the noise above the loop's crossover reaches the output through 1/gm of the NMOS cascodes. On the extracted netlist of the noise bench at ff_hot, code 0, the hold-phase part went from 335.1 to 316.3 uVrms nominal and from 344.4 to 318.1 uVrms at seed 5.
 
-The step then still carried a slow overshoot near 100 ns, which the next note explains (doc/failures/ota_first_loop_swing.md).
+The step then still carried a slow overshoot near 100 ns, which the next note explains (doc/failures/ota_first_loop_swing.md). The wider sources also cost the first stage about 4 dB of gain, so they were made 2 um long and the PMOS cascodes 0.75 um (doc/failures/ota_source_length.md).

@@ -1,16 +1,17 @@
 # ota_core sizing
 
-The first stage is an NMOS pair (nfet_01v8_lvt, W = 20 um, L = 1 um, 4 fingers) on a 100 uA tail, folded into PMOS sources of about 114 uA each. The sources carry more than the whole tail, so neither fold node empties while the pair slews. With 91 uA they did, and the recovery of fa and fb added about 10 ns to the step (doc/failures/ota_fold_node_slew.md). The pair uses the low-threshold device because its common mode is VCM = 0.9 V and the tail needs about 0.25 V across it. At 2.5 uA per square the pair runs at gm/Id of about 13, so gm1 is about 0.64 mS. PMOS cascodes (pfet_01v8_lvt, W = 20 um, L = 0.5 um) fold down into NMOS cascodes (W = 64 um, L = 0.2 um) and NMOS sinks (W = 26 um, L = 3 um) of about 61 uA each. The NMOS cascodes are wide because their transconductance damps the Ahuja local loop and sets the noise above gm/Cc (see the stability section).
+The first stage is an NMOS pair (nfet_01v8_lvt, W = 20 um, L = 1 um, 4 fingers) on a 100 uA tail, folded into PMOS sources of about 112 uA each. The sources carry more than the whole tail, so neither fold node empties while the pair slews. With 91 uA they did, and the recovery of fa and fb added about 10 ns to the step (doc/failures/ota_fold_node_slew.md). They are 2 um long and the PMOS cascodes 0.75 um, because with L = 1 um and 0.5 um the upper half of the first stage's output resistance set its gain, and the DC gain at ss_hot fell to 69.0 dB (doc/failures/ota_source_length.md). The pair uses the low-threshold device because its common mode is VCM = 0.9 V and the tail needs about 0.25 V across it. At 2.5 uA per square the pair runs at gm/Id of about 13, so gm1 is about 0.64 mS. PMOS cascodes (pfet_01v8_lvt, W = 30 um, L = 0.75 um) fold down into NMOS cascodes (W = 64 um, L = 0.2 um) and NMOS sinks (W = 26 um, L = 3 um) of about 59 uA each. The NMOS cascodes are wide because their transconductance damps the Ahuja local loop and sets the noise above gm/Cc (see the stability section).
 
-The folding sources and sinks are sized for noise, not for swing. Their drain noise reaches x1 in full, so at their current they must run at a lower gm than the pair.
+The drain noise of the folding sources and sinks reaches x1 in full. The sinks are degenerated for that reason. The sources run at a little more gm than the pair (0.72 against 0.64 mS), which the larger cascode current pays back above the loop's crossover, where most of the hold-phase noise lies (doc/failures/ota_fold_node_slew.md).
 
 | Device | Size | Operating point at tt (schematic, mid swing of the headroom bench) |
 |---|---|---|
-| folding source, pfet_01v8 | W = 34 um, L = 1 um, 4 fingers | 114 uA, Vds 0.39 V, Vdsat 0.28 V, gm 0.69 mS |
-| sink, nfet_01v8 | W = 26 um, L = 3 um, 2 fingers, on 1.6 kOhm (res_high_po, W = 1 um, L = 4.5 um) | 61 uA, Vds 0.28 V, Vdsat 0.22 V, gm 0.49 mS before degeneration |
-| NMOS cascode, nfet_01v8 | W = 64 um, L = 0.2 um, 8 fingers | Vds 0.38 V, gm 1.34 mS |
+| folding source, pfet_01v8 | W = 76 um, L = 2 um, 4 fingers | 112 uA, Vds 0.35 V, Vdsat 0.26 V, gm 0.72 mS |
+| sink, nfet_01v8 | W = 26 um, L = 3 um, 2 fingers, on 1.6 kOhm (res_high_po, W = 1 um, L = 4.5 um) | 59 uA, Vds 0.29 V, Vdsat 0.21 V, gm 0.48 mS before degeneration |
+| PMOS cascode, pfet_01v8_lvt | W = 30 um, L = 0.75 um, 4 fingers | Vds 0.68 V, Vdsat 0.20 V, gm 0.51 mS |
+| NMOS cascode, nfet_01v8 | W = 64 um, L = 0.2 um, 8 fingers | Vds 0.37 V, gm 1.28 mS |
 
-The headroom comes from the cascode gates. The PMOS cascodes and the vbpc diode (W = 1.2 um, L = 2 um) are pfet_01v8_lvt, which puts the fold nodes at 1.28 V. The vbnc diode is 0.42 um wide (L = 2 um), which puts sa near 0.51 V. Every device on vbp (sources, vbp diode of W = 2.47 um, CM-loop tails, vref1 replica) has L = 1 um, and the sources are 10.7 times the diode. vbp sits at 0.48 V at tt.
+The headroom comes from the cascode gates. The PMOS cascodes and the vbpc diode are pfet_01v8_lvt, which keeps the fold nodes high enough for the pair, and the narrow vbnc diode keeps sa high enough for the sinks (the bias sizing note gives both diodes). The folding sources are a multiple of the vbp diode (W = 2.47 um, L = 1 um) in current, not in shape, because they are 2 um long. The fixed copy into cmn has their length, so it tracks them over the corners.
 
 pfet_01v8 needs about 1.15 V of gate drive for moderate inversion at tt, so the first-stage CM sense pairs must use pfet_01v8_lvt.
 
@@ -64,7 +65,7 @@ vref2 is the gate of a half-circuit replica: two fingers of the load (W = 10.75 
 
 vref1 is the gate of a diode-connected driver replica (W = 1.45 um, L = 0.5 um) fed from vbp by a pfet_01v8 of W = 1.85 um, L = 1 um, so it runs at the drivers' current density.
 
-The first-stage loop is continuous-time. Its error amplifier is two differential pairs of nfet_01v8_lvt devices (W = 4 um, L = 1 um), x1p against vref1 and x1n against vref1, each on its own vbn tail (W = 2.25 um, L = 2 um, about 2 uA). The x1p and x1n devices form side a and the vref1 devices side b. A swing between x1p and x1n then moves current between the sides of each pair in opposite directions, and side a's sum stays put. With one tail under all four devices the sum grew with the square of the swing, so the slew looked like a rise of x1 to the loop (doc/failures/ota_first_loop_swing.md). The x1 level (0.70 to 0.82 V over the corners) leaves the tail 70 mV or more of headroom, so no level shift is needed (doc/failures/ota_level_shift_kicks.md). The sides' pfet_01v8_lvt diodes (W = 4 um, L = 2 um) are mirrored into cmn, side a pushing and side b pulling through an NMOS mirror (W = 4 um, L = 4 um), so the amplifier adds the difference of its sides. The bulk of cmn's current is fixed: a pfet_01v8 copy of the folding source (W = 8.08 um, L = 2 um) less an nfet_01v8 copy of half the tail (W = 5.3 um, L = 2 um). cmn is a diode (W = 2.8 um, L = 3 um) on 42.5 um of res_high_po, 1/9.3 of a sink with its degeneration. The error amplifier therefore only trims the difference between the fixed current and what the sinks need (doc/failures/ota_first_loop_fixed_current.md).
+The first-stage loop is continuous-time. Its error amplifier is two differential pairs of nfet_01v8_lvt devices (W = 4 um, L = 1 um), x1p against vref1 and x1n against vref1, each on its own vbn tail (W = 2.25 um, L = 2 um, about 2 uA). The x1p and x1n devices form side a and the vref1 devices side b. A swing between x1p and x1n then moves current between the sides of each pair in opposite directions, and side a's sum stays put. With one tail under all four devices the sum grew with the square of the swing, so the slew looked like a rise of x1 to the loop (doc/failures/ota_first_loop_swing.md). The x1 level (0.70 to 0.82 V over the corners) leaves the tail 70 mV or more of headroom, so no level shift is needed (doc/failures/ota_level_shift_kicks.md). The sides' pfet_01v8_lvt diodes (W = 4 um, L = 2 um) are mirrored into cmn, side a pushing and side b pulling through an NMOS mirror (W = 4 um, L = 4 um), so the amplifier adds the difference of its sides. The bulk of cmn's current is fixed: a pfet_01v8 copy of the folding source (W = 8.1 um, L = 2 um) less an nfet_01v8 copy of half the tail (W = 5.3 um, L = 2 um). cmn is a diode (W = 2.8 um, L = 3 um) on 42.5 um of res_high_po, 1/9.3 of a sink with its degeneration. The error amplifier therefore only trims the difference between the fixed current and what the sinks need (doc/failures/ota_first_loop_fixed_current.md).
 
 The sinks were once split into a fixed part and a controlled part (doc/failures/ota_first_stage_cm_error.md). That loop had too little transconductance. The present loop has the amplifier's full transconductance on the residual only.
 
