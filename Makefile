@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/ota_core.tcl layout/lib.tcl layout/trim.tcl layout/sig.tcl layout/cm.tcl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout layout-png flow-png datasheet test signoff check stage seeds-startup-loop seeds-trim seeds-rows crossings clean
+.PHONY: all netlists rtl layout layout-png flow-png datasheet test signoff check stage seeds-startup-loop seeds-trim seeds-rows seeds-openloop seeds-settling seeds-noise seeds-function crossings clean
 
 all: netlists rtl layout
 
@@ -92,8 +92,9 @@ stage: all
 	signoff sim signoff/sample_gain.toml function --corner tt
 
 # MISMATCH SPREAD
-# Long runs, outside CI. SEED_CORNERS, SEED_SAMPLES and SEED_OUT narrow a trial run; SEED_JOBS
-# sets how many simulations run at once.
+# Long runs, outside CI. SEED_CORNERS and SEED_SAMPLES narrow a trial run, SEED_OUT moves the
+# file of the startup-loop and trim spreads, and SEED_JOBS sets how many simulations each spread
+# runs at once.
 SEED_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 SEED_SAMPLES ?= 10
 SEED_JOBS ?= 2
@@ -106,9 +107,20 @@ seeds-startup-loop: all
 seeds-trim: all
 	$(SPREAD) --out $(or $(SEED_OUT),doc/seeds/trim.md) trim:step_max_mv,span_mv
 
-seeds-rows: all
-	$(SPREAD) --out $(or $(SEED_OUT),doc/seeds/rows.md) \
-		openloop:gain_db settling:error_pct noise:total_uvrms function:error_pct_fs,power_mw
+# One spread a bench, so that make -j runs them side by side.
+seeds-rows: seeds-openloop seeds-settling seeds-noise seeds-function
+
+seeds-openloop: all
+	$(SPREAD) --out doc/seeds/openloop.md openloop:gain_db
+
+seeds-settling: all
+	$(SPREAD) --out doc/seeds/settling.md settling:error_pct
+
+seeds-noise: all
+	$(SPREAD) --out doc/seeds/noise.md noise:total_uvrms
+
+seeds-function: all
+	$(SPREAD) --out doc/seeds/function.md function:error_pct_fs,power_mw
 
 # CROSSINGS
 # Outside CI, like the spreads above. CROSSINGS_RUNS moves signoff's run folders.

@@ -97,8 +97,8 @@ changed, and the changed plan was reviewed again in the same way.
        rose to 1.36 V and the outputs fell to 0.25 V.
      - serious
      - No pfet_01v8 sits in either loop's stack: the second-stage loads
-       and every loop load are pfet_01v8_lvt, the error amplifier is an
-       nfet_01v8_lvt pair on a vbn tail. Every saturated device keeps
+       and every loop load are pfet_01v8_lvt, the error amplifier is two
+       nfet_01v8_lvt pairs, each on its own vbn tail. Every saturated device keeps
        50 mV or more of Vds - max(Vdsat, 4kT/q) at ss_cold and ss_hot.
      - openloop bench, headroom_mv with the device named, at every
        corner; every row at ss_cold.

@@ -37,45 +37,47 @@ A higher trim code makes v(outp) - v(outn) more positive. sg_cal keeps a trial b
 
 ## Results
 
-The table below is written by `make datasheet` (scripts/datasheet.py) from the whole run that `.ci/run` made on a clean clone of commit 1e8bd19 (`signoff run signoff/sample_gain.toml` and `signoff run signoff/ota_core.toml`) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Every stage bench simulates ota_core, bias and tgate_fb as extracted from their layouts (capacitance only) and the other cells from their schematics; dc_gain comes from the core's own configuration, where every cell of its bench is drawn. Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. Both runs end in SIGNOFF PASS. doc/datasheet.md has the minimum, typical and maximum of every row, the model's parameters and the plots.
+The table below is written by `make datasheet` (scripts/datasheet.py) from the whole run that `.ci/run` made on a clean clone of commit 7a8f553 (`signoff run signoff/sample_gain.toml` and `signoff run signoff/ota_core.toml`) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Every stage bench simulates ota_core, bias and tgate_fb as extracted from their layouts (capacitance only) and the other cells from their schematics; dc_gain comes from the core's own configuration, where every cell of its bench is drawn. Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. Both runs end in SIGNOFF PASS. doc/datasheet.md has the minimum, typical and maximum of every row, the model's parameters and the plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 70 | 86.37 | 82.50 | 74.22 | 86.77 | dB | met |
-| phase_margin | at least 60 | 86.72 | 86.65 | 87.58 | 85.94 | deg | met, drawn cells extracted |
-| cm_phase_margin | at least 45 | 53.00 | 51.23 | 55.54 | 53.46 | deg | met, drawn cells extracted |
-| settling | at most 0.05 | 0.01119 | 0.009094 | 0.04297 | 0.01679 | % | met, drawn cells extracted |
-| noise | at most 400 | 314.3 | 265.8 | 346.1 | 397.9 | uVrms | met, drawn cells extracted |
-| offset | at least -1.5, at most 1.5 | -1.026 to 0.4240 | -0.8363 to 0.4174 | -0.9865 to 0.2871 | -1.030 to 0.2831 | mV | met, drawn cells extracted |
-| offset_before_trim | no limit | -7.205 to 5.676 | -4.659 to 3.426 | -7.295 to 5.759 | -7.510 to 5.929 | mV | measured, drawn cells extracted (stretch) |
+| dc_gain | at least 70 | 87.10 | 82.91 | 73.68 | 86.62 | dB | met |
+| phase_margin | at least 60 | 79.79 | 79.12 | 81.22 | 79.24 | deg | met, drawn cells extracted |
+| cm_phase_margin | at least 45 | 63.42 | 62.73 | 66.46 | 62.72 | deg | met, drawn cells extracted |
+| settling | at most 0.05 | 0.01229 | 0.0007995 | 0.01589 | 0.02139 | % | met, drawn cells extracted |
+| noise | at most 400 | 304.1 | 254.1 | 335.9 | 386.4 | uVrms | met, drawn cells extracted |
+| offset | at least -1.5, at most 1.5 | -0.8270 to 0.4576 | -0.7480 to 0.2568 | -0.9605 to 0.5949 | -0.9784 to 0.6171 | mV | met, drawn cells extracted |
+| offset_before_trim | no limit | -5.451 to 6.864 | -5.318 to 6.546 | -5.843 to 7.229 | -5.708 to 7.192 | mV | measured, drawn cells extracted (stretch) |
 | calibration_cycles | at most 64 | 33 | 33 | 33 | 33 | cycles | met, drawn cells extracted |
-| trim_span | at least 15 | 15.43 | 15.24 | 15.53 | 15.59 | mV | met |
-| trim_step | at most 0.5 | 0.4924 | 0.4869 | 0.4956 | 0.4980 | mV | met |
-| function_typical | at most 0.25 | 0.03383 |  |  |  | % FS | met, drawn cells extracted |
-| function | at most 0.25 | 0.03383 | 0.05616 | 0.05301 | 0.04914 | % FS | met, drawn cells extracted |
-| power | at most 4.5 | 1.709 |  |  |  | mW | met, drawn cells extracted |
-| startup | at most 25 | 1.899 | 1.881 | 2.831 | 4.107 | mV | met, drawn cells extracted |
-| model_agreement | at most 0.1 | 0.003900 | 0.008900 | 0.01360 | 0.003300 | % FS | met, drawn cells extracted |
-| model_sndr | at least 62 | 66.77 | 68.23 | 65.92 | 64.71 | dB | met, drawn cells extracted (stretch) |
+| trim_span | at least 15 | 15.42 | 15.24 | 15.51 | 15.58 | mV | met |
+| trim_step | at most 0.5 | 0.4923 | 0.4869 | 0.4952 | 0.4977 | mV | met |
+| function_typical | at most 0.25 | 0.04618 |  |  |  | % FS | met, drawn cells extracted |
+| function | at most 0.25 | 0.04618 | 0.08538 | 0.04142 | 0.03977 | % FS | met, drawn cells extracted |
+| power | at most 4.5 | 1.742 |  |  |  | mW | met, drawn cells extracted |
+| startup | at most 25 | 3.803 | 2.056 | 4.482 | 5.566 | mV | met, drawn cells extracted |
+| model_agreement | at most 0.1 | 0.003500 | 0.008100 | 0.006100 | 0.001600 | % FS | met, drawn cells extracted |
+| model_sndr | at least 62 | 67.06 | 68.63 | 66.19 | 64.97 | dB | met, drawn cells extracted (stretch) |
 | logic_bench | at most 0 | 0 |  |  |  |  | met |
 | logic_reset | at most 0 | 0 |  |  |  |  | met |
 | flow_setup_slack | at least 0 | 157.7 |  |  |  | ns | met |
 | flow_hold_slack | at least 0 | 0.1138 |  |  |  | ns | met |
 | flow_violations | at most 0 | 0 |  |  |  |  | met |
-| area | no limit | 47,110 |  |  |  | um2 | measured (stretch) |
-| calibration_result | at least -0.9, at most 0.9 | -0.3503 to -0.03770 |  |  |  | mV | met, drawn cells extracted |
+| area | no limit | 36,202 |  |  |  | um2 | measured (stretch) |
+| calibration_result | at least -0.9, at most 0.9 | -0.3844 to -0.3590 |  |  |  | mV | met, drawn cells extracted |
 
 Every planted fault is caught in that run: Ahuja capacitors crossed to the other half (schematic and layout) fail phase_margin, the first stage's tail mirror at a quarter of its ratio fails settling, a calibration that keeps every trial bit fails calibration_result on the transistors and logic_bench around the model, and a gate wire of the core's layout script moved to the wrong bias net fails lvs.
 
 The headroom of every saturated device of ota_core and bias is checked on the schematics by `make test` at ss_cold and ss_hot (benches/headroom.sp, at least 50 mV at mid swing), because the extracted netlist renumbers the devices. The twin nets of the core's halves (x1p and x1n, sa and sb, outp and outn) match in extracted capacitance within 2 %, also a test of `make test`.
 
-Outside CI, with ota_core, bias and tgate_fb extracted as in the benches, the shortest benches were run once at the crossings (ss at -40 C and 1.62 V with low passives, ff at 125 C and 1.62 V, tt at 125 C and 1.62 V with high passives) by `make crossings`, and every limit held there; the closest to its limit was trim_step at 0.4953 mV at ff, 125 C, 1.62 V (doc/crossings.md). The ten-seed spreads of `make seeds-startup-loop` and `make seeds-trim` (doc/seeds/) hold the startup error within 16.3 mV and the common-mode margin at 49.6 deg or more over all 40 samples, but every seed's largest trim step is above 0.5 mV and 12 of 40 spans fall below 15 mV, although the calibrated offset row is met. The trim spread stands in signoff/pending, with three attempts recorded in doc/seeds/trim_attempts.md.
+Outside CI, with ota_core, bias and tgate_fb extracted as in the benches, the shortest benches were run once at the crossings (ss at -40 C and 1.62 V with low passives, ff at 125 C and 1.62 V, tt at 125 C and 1.62 V with high passives) by `make crossings` on commit 1e8bd19, before the first stage was changed, and every limit held there (doc/crossings.md). They were not rerun on the present design.
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz, at trim codes 0, 32 and 63, the worst reported. At ff_hot it has 0.5 % of margin (397.9 uVrms), the tightest figure of the design (doc/failures/ota_settling_extracted.md). Over ten mismatch seeds on the drawn core, run outside CI at the tightest corners only, seeds 1, 5 and 7 miss both the noise row at ff_hot (up to 405.8 uVrms) and the settling row at ss_hot (up to 0.113 %); both stand in signoff/pending, with no attempt on them recorded yet (doc/seeds/noise_settling.md).
+Over ten mismatch seeds at each corner on commit 7a8f553 (`make seeds-startup-loop`, `seeds-openloop`, `seeds-settling`, `seeds-noise` and `seeds-function`, doc/seeds/), the phase margins, settling, noise, power and startup rows hold in all 40 samples (settling at most 0.034 %, noise at most 390.8 uVrms, startup at most 16.9 mV). One sample misses the dc_gain row (69.47 dB at ss_hot, seed 6). The function bench holds the trim at mid-scale, so each seed's offset before trim enters its error, and 12 of 40 samples miss the function row (0.459 % FS at worst); it was not run at the calibrated codes. Both stand in signoff/pending. The trim spread of `make seeds-trim` dates from commit 1e8bd19: every seed's largest trim step was above 0.5 mV and 12 of 40 spans fell below 15 mV, although the calibrated offset row is met. It stands in signoff/pending, with three attempts recorded in doc/seeds/trim_attempts.md.
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise of the transistors integrated from 1 kHz to 10 GHz, at trim codes 0, 32 and 63, the worst reported. At ff_hot it has 3.4 % of margin (386.4 uVrms). The folding sources carry more than the tail, so the fold nodes hold through the slew, and the first-stage error amplifier has a tail for each pair, so the swing at x1 does not read as common mode (doc/failures/ota_fold_node_slew.md, doc/failures/ota_first_loop_swing.md). Before these changes three of ten seeds missed both the noise row at ff_hot and the settling row at ss_hot.
 
 ## Layout
 
-ota_core, bias and tgate_fb are drawn by Magic Tcl scripts (`make layout`), and every stage bench simulates their extracted netlists (capacitance only). The core is 242.2 um x 194.5 um, 47,110 um2 by signoff's area figure, against the 25,000 um2 budget of the plan, so its area stands in signoff/pending. doc/layout.md describes the floorplan, the channel and the checks.
+ota_core, bias and tgate_fb are drawn by Magic Tcl scripts (`make layout`), and every stage bench simulates their extracted netlists (capacitance only). The core is 238.2 um x 152.0 um, 36,202 um2 by signoff's area figure, against the 25,000 um2 budget of the plan, so its area stands in signoff/pending with the six attempts on it (doc/area_attempts.md). doc/layout.md describes the floorplan, the channel and the checks.
 
 ![ota_core layout](doc/ota_core_layout.png)
 
@@ -123,23 +125,23 @@ The tools are those of the machine: ngspice, xschem, Icarus Verilog, Magic, KLay
 
 ## CPU time
 
-`.ci/run` on a clean clone of commit 1e8bd19 with an empty HOME (the build with the layouts, the tests four at a time, then `signoff run` on both configurations at once) took 30.9 minutes of wall time and 183 CPU-minutes (10,894 s user and 84 s system), measured with /usr/bin/time -v on 8 cores. A one-core mismatch run of the noise and settling benches shared the machine for the whole of it. 183 CPU-minutes are 23 minutes on 8 cores. Both configurations ended in SIGNOFF PASS.
+`.ci/run` on a clean clone of commit 7a8f553 with an empty HOME (the build with the layouts, the tests four at a time, then `signoff run` on both configurations at once) took 33.1 minutes of wall time and 201 CPU-minutes (11,949 s user and 97 s system), measured with /usr/bin/time -v on 8 cores. Two mismatch runs outside CI (`make seeds-startup-loop` and `make seeds-rows`, five simulations at once under nice) shared the machine for the whole of it, so the wall times below are longer than on an idle machine. 201 CPU-minutes are 25 minutes on 8 cores. Both configurations ended in SIGNOFF PASS.
 
 The wall time of each bench run of sample_gain in that CI run, summed over its runs and read from the first and last file times of each run folder (the runs shared the cores, so each is longer than it would be alone):
 
 | Bench | Runs | Sum of run times |
 |---|---|---|
-| trim_search | 40 | 80.5 min |
-| calibration | 6 | 33.8 min |
-| settling | 4 | 13.3 min |
-| openloop | 4 | 9.0 min |
-| function | 4 | 7.7 min |
-| model | 4 | 7.2 min |
-| loop | 4 | 6.9 min |
-| startup | 4 | 5.8 min |
-| trim | 4 | 3.5 min |
-| noise | 4 | 1.9 min |
+| calibration | 6 | 136.5 min |
+| trim_search | 40 | 89.3 min |
+| settling | 4 | 16.3 min |
+| openloop | 4 | 9.2 min |
+| loop | 4 | 8.2 min |
+| model | 4 | 7.3 min |
+| startup | 4 | 6.4 min |
+| function | 4 | 5.8 min |
+| trim | 4 | 2.8 min |
+| noise | 4 | 2.3 min |
 | flow | 1 | 1.1 min |
 | logic | 1 | 0.1 min |
 
-The extracted core makes every transient about three times slower than on the schematics, so trim_search, with ten mismatch samples at four corners, takes half of the run. Its transient runs with a 4 ns step bound, which moved the offsets of tt sample 1 by under 3 uV and saved a third of its time. The open-loop bench reads the gain in three short windows (at both ends of the swing and in the middle), because every point of its DC sweeps needs gmin stepping under the simulator's hsa mode.
+The extracted core makes every transient about three times slower than on the schematics. In this run the six calibration runs, each a whole power-up calibration, took the most wall time, and trim_search, with ten mismatch samples at four corners, the next most. Its transient runs with a 4 ns step bound, which moved the offsets of tt sample 1 by under 3 uV and saved a third of its time. The open-loop bench reads the gain in three short windows (at both ends of the swing and in the middle), because every point of its DC sweeps needs gmin stepping under the simulator's hsa mode.

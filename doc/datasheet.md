@@ -58,30 +58,30 @@ Every figure below comes from one whole run of `signoff run signoff/sample_gain.
 
 | Row | Limit | Min | Typical | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| dc_gain | at least 70 | 74.22 | 86.37 | 86.77 | dB | extracted |
-| phase_margin | at least 60 | 85.94 | 86.72 | 87.58 | deg | extracted and schematic |
-| cm_phase_margin | at least 45 | 51.23 | 53.00 | 55.54 | deg | extracted and schematic |
-| settling | at most 0.05 | 0.009094 | 0.01119 | 0.04297 | % | extracted and schematic |
-| noise | at most 400 | 265.8 | 314.3 | 397.9 | uVrms | extracted and schematic |
-| offset | at least -1.5, at most 1.5 | -1.030 | -0.3007 | 0.4240 | mV | extracted and schematic |
-| offset_before_trim (stretch) | no limit | -7.510 | -0.7646 | 5.929 | mV | extracted and schematic |
+| dc_gain | at least 70 | 73.68 | 87.10 | 87.10 | dB | extracted |
+| phase_margin | at least 60 | 79.12 | 79.79 | 81.22 | deg | extracted and schematic |
+| cm_phase_margin | at least 45 | 62.72 | 63.42 | 66.46 | deg | extracted and schematic |
+| settling | at most 0.05 | 0.0007995 | 0.01229 | 0.02139 | % | extracted and schematic |
+| noise | at most 400 | 254.1 | 304.1 | 386.4 | uVrms | extracted and schematic |
+| offset | at least -1.5, at most 1.5 | -0.9784 | -0.1847 | 0.6171 | mV | extracted and schematic |
+| offset_before_trim (stretch) | no limit | -5.843 | 0.7067 | 7.229 | mV | extracted and schematic |
 | calibration_cycles | at most 64 | 33 | 33 | 33 | cycles | extracted and schematic |
-| trim_span | at least 15 | 15.24 | 15.43 | 15.59 | mV | extracted |
-| trim_step | at most 0.5 | 0.4869 | 0.4924 | 0.4980 | mV | extracted |
-| function_typical | at most 0.25 | 0.03383 | 0.03383 | 0.03383 | % FS | extracted and schematic |
-| function | at most 0.25 | 0.03383 | 0.03383 | 0.05616 | % FS | extracted and schematic |
-| power | at most 4.5 | 1.709 | 1.709 | 1.709 | mW | extracted and schematic |
-| startup | at most 25 | 1.881 | 1.899 | 4.107 | mV | extracted and schematic |
-| model_agreement | at most 0.1 | 0.003300 | 0.003900 | 0.01360 | % FS | model |
-| model_sndr (stretch) | at least 62 | 64.71 | 66.77 | 68.23 | dB | model |
+| trim_span | at least 15 | 15.24 | 15.42 | 15.58 | mV | extracted |
+| trim_step | at most 0.5 | 0.4869 | 0.4923 | 0.4977 | mV | extracted |
+| function_typical | at most 0.25 | 0.04618 | 0.04618 | 0.04618 | % FS | extracted and schematic |
+| function | at most 0.25 | 0.03977 | 0.04618 | 0.08538 | % FS | extracted and schematic |
+| power | at most 4.5 | 1.742 | 1.742 | 1.742 | mW | extracted and schematic |
+| startup | at most 25 | 2.056 | 3.803 | 5.566 | mV | extracted and schematic |
+| model_agreement | at most 0.1 | 0.001600 | 0.003500 | 0.008100 | % FS | model |
+| model_sndr (stretch) | at least 62 | 64.97 | 67.06 | 68.63 | dB | model |
 | logic_bench | at most 0 | 0 | 0 | 0 |  | RTL |
 | logic_reset | at most 0 | 0 | 0 | 0 |  | RTL |
 | flow_setup_slack | at least 0 | 157.7 | 157.7 | 157.7 | ns | routed logic |
 | flow_hold_slack | at least 0 | 0.1138 | 0.1138 | 0.1138 | ns | routed logic |
 | flow_violations | at most 0 | 0 | 0 | 0 |  | routed logic |
-| area (stretch) | no limit | 47,110 | 47,110 | 47,110 | um2 | extracted |
-| calibration_result | at least -0.9, at most 0.9 | -0.3503 | -0.1940 | -0.03770 | mV | extracted and schematic |
-| dc_gain of ota_core alone | at least 70 | 74.22 | 86.37 | 86.77 | dB | extracted |
+| area (stretch) | no limit | 36,202 | 36,202 | 36,202 | um2 | extracted |
+| calibration_result | at least -0.9, at most 0.9 | -0.3844 | -0.3717 | -0.3590 | mV | extracted and schematic |
+| dc_gain of ota_core alone | at least 70 | 73.68 | 87.10 | 87.10 | dB | extracted |
 
 The noise row is an estimate. ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise integrated from 1 kHz to 10 GHz, at the worst of trim codes 0, 32 and 63. The trim rows are judged on the nominal devices, and their spread over ten mismatch seeds (`make seeds-trim`) is kept in [doc/seeds/trim.md](seeds/trim.md).
 
@@ -93,7 +93,7 @@ sg_cal runs while cal is high, with the inputs at vcm and the OTA open loop. Aft
 |---|---|---|---|---|
 | calibration.done_cycles | 33 | 33 | 33 | 33 |
 | calibration.code | 31 | 31 | 31 | 31 |
-| calibration.offset_after_mv | -0.2611 | -0.2580 | -0.2591 | -0.2594 |
+| calibration.offset_after_mv | -0.2557 | -0.2531 | -0.2537 | -0.2532 |
 
 ## Plots
 
@@ -127,7 +127,7 @@ ota_core, bias and tgate_fb are drawn by Magic Tcl scripts. The areas are signof
 
 | Cell | Area (um2) |
 |---|---|
-| ota_core | 47,110 |
+| ota_core | 36,202 |
 | bias | 546.4 |
 | tgate_fb | 205.2 |
 
@@ -167,13 +167,13 @@ The real-number model takes its parameters from block simulations at each corner
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| model.a0_db | 88.20 | 86.88 | 82.77 | 88.38 |
-| model.bandwidth_mhz | 29.12 | 33.21 | 22.35 | 28.11 |
-| model.slew_v_per_us | 60.01 | 49.82 | 49.56 | 67.50 |
-| model.trim_step_mv | 0.4865 | 0.4799 | 0.4882 | 0.4911 |
-| model.vos_mv | 0.03110 | 0.02410 | 0.02410 | 0.04190 |
-| model.offset_mv | 0.3060 | 0.2910 | 0.2952 | 0.3248 |
-| model.beta | 0.4482 | 0.4537 | 0.4542 | 0.4425 |
-| model.noise_uvrms | 312.4 | 264.1 | 344.3 | 395.9 |
-| model.agreement_pct_fs | 0.003900 | 0.008900 | 0.01360 | 0.003300 |
-| model.sndr_db | 66.77 | 68.23 | 65.92 | 64.71 |
+| model.a0_db | 89.05 | 87.74 | 83.67 | 88.37 |
+| model.bandwidth_mhz | 33.08 | 37.18 | 24.57 | 32.10 |
+| model.slew_v_per_us | 62.44 | 54.05 | 53.24 | 68.72 |
+| model.trim_step_mv | 0.4863 | 0.4798 | 0.4878 | 0.4908 |
+| model.vos_mv | 0.02920 | 0.02150 | 0.02240 | 0.03920 |
+| model.offset_mv | 0.2993 | 0.2843 | 0.2892 | 0.3162 |
+| model.beta | 0.4549 | 0.4597 | 0.4603 | 0.4500 |
+| model.noise_uvrms | 302.0 | 252.1 | 334.0 | 384.3 |
+| model.agreement_pct_fs | 0.003500 | 0.008100 | 0.006100 | 0.001600 |
+| model.sndr_db | 67.06 | 68.63 | 66.19 | 64.97 |

@@ -35,15 +35,15 @@ The capacitors at x1 and at the outputs lower the natural frequency of the Ahuja
 
 The loop testbench closes the OTA with the hold-phase network of the stage (Cs and Cf of three 10 um cap_mim_m3_1 units, feedback gate, SAR load, comparator and wire estimates). The differential loop gain comes from a Middlebrook double injection at the OTA inputs. The common-mode loops close inside the cell, so their margins come from the undershoot after a charge step on vctl and on x1p and x1n, read as a second-order response.
 
-The figures are from the loop bench in the whole run of the README (commit 1e8bd19, ota_core, bias and tgate_fb extracted).
+The figures are from the loop bench in the whole run of the README (commit 7a8f553, ota_core, bias and tgate_fb extracted).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| pm_deg | 86.7 | 86.7 | 87.6 | 85.9 |
-| gm_db | 18.6 | 17.2 | 20.6 | 17.6 |
-| ugf_mhz | 27.1 | 28.4 | 20.2 | 25.5 |
-| cm_out_pm_deg | 53.0 | 51.2 | 55.5 | 53.5 |
-| cm_first_pm_deg | 67.9 | 67.5 | 68.7 | 68.1 |
+| pm_deg | 79.8 | 79.1 | 81.2 | 79.2 |
+| gm_db | 20.1 | 19.2 | 22.2 | 19.2 |
+| ugf_mhz | 26.3 | 27.0 | 19.4 | 24.9 |
+| cm_out_pm_deg | 63.4 | 62.7 | 66.5 | 62.7 |
+| cm_first_pm_deg | 70.1 | 70.4 | 71.3 | 69.8 |
 
 Above gm/Cc of the NMOS cascode the Ahuja path acts as a resistor from the output to x1, so the loop gain settles near beta x gm1 / gm of the cascode. With Cc = 1.2 pF and no capacitance at x1 this gave a shelf near -7 dB between 60 and 300 MHz with a lightly damped pair on it. With the first cut's sizes the loop gain fell steadily through that band (-10.5 dB at 100 MHz, -16 dB at 160 MHz) and the phase crosses -180 degrees near 370 MHz.
 
@@ -71,7 +71,7 @@ The sinks were once split into a fixed part and a controlled part (doc/failures/
 
 ## Headroom
 
-The cascode levels come from bias (vbnc diode W = 0.6 um, vbpc diode W = 1.8 um, doc/sizing/bias.md). The headroom tests of `make test` (benches/headroom.sp with benches/headroom.py, on the schematics) print the least margin |Vds| - max(|Vdsat|, 4kT/q) of the saturated devices of ota_core and bias at mid swing. In the CI run of the README it is 70.2 mV at ss_cold and 71.5 mV at ss_hot, both at a trim unit (xm_unit0_0).
+The cascode levels come from bias (vbnc diode W = 0.6 um, vbpc diode W = 1.8 um, doc/sizing/bias.md). The headroom tests of `make test` (benches/headroom.sp with benches/headroom.py, on the schematics) print the least margin |Vds| - max(|Vdsat|, 4kT/q) of the saturated devices of ota_core and bias at mid swing. In the CI run of the README it is 60.5 mV at ss_cold, at a folding source (xm_srcb), and 71.5 mV at ss_hot, at a trim unit (xm_unit0_0).
 
 ## Trim DAC
 
