@@ -482,15 +482,15 @@ def results_table(run, rows):
     for row in rows:
         entries = row_entries(run, row)
         lines.append([row["name"], states[row["name"]]["limit"], *(shown(spread(at_corner(entries, corner))) for corner in CORNERS),
-                      entries[0]["unit"], status_words(states[row["name"]]["status"])])
-    return table(["Row", "Limit", *CORNERS, "Unit", "Status"], lines)
+                      entries[0]["unit"], source(row, entries), status_words(states[row["name"]]["status"])])
+    return table(["Row", "Limit", *CORNERS, "Unit", "Netlist", "Status"], lines)
 
 
 def status_words(status):
-    """signoff's status of a row, with its netlist named in the project's terms. signoff says
+    """signoff's status of a row without its netlist, which the Netlist column names. signoff says
     'on the schematic' whenever a cell of the bench has no layout, although the drawn cells
     are simulated from their layouts."""
-    return status.replace(" on the schematic", ", drawn cells extracted")
+    return status.replace(" on the schematic", "")
 
 
 def corner_rows(corners):

@@ -37,33 +37,33 @@ A higher trim code makes v(outp) - v(outn) more positive. sg_cal keeps a trial b
 
 ## Results
 
-The table below is written by `make datasheet` (scripts/datasheet.py) from the whole run that `.ci/run` made on a clean clone of commit 7a8f553 (`signoff run signoff/sample_gain.toml` and `signoff run signoff/ota_core.toml`) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Every stage bench simulates ota_core, bias and tgate_fb as extracted from their layouts (capacitance only) and the other cells from their schematics; dc_gain comes from the core's own configuration, where every cell of its bench is drawn. Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. Both runs end in SIGNOFF PASS. doc/datasheet.md has the minimum, typical and maximum of every row, the model's parameters and the plots.
+The table below is written by `make datasheet` (scripts/datasheet.py) from the whole run that `.ci/run` made on a clean clone of commit 6a65bf0 (`signoff run signoff/sample_gain.toml` and `signoff run signoff/ota_core.toml`) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). Every stage bench simulates ota_core, bias and tgate_fb as extracted from their layouts (capacitance only) and the other cells from their schematics; dc_gain comes from the core's own configuration, where every cell of its bench is drawn. The Netlist column says what each row was simulated on: extracted where every cell of the bench comes from its layout, extracted and schematic where ota_core, bias and tgate_fb are extracted and the other cells are schematics, model for the real-number model, RTL for sg_cal in Icarus and routed logic for the OpenROAD flow. Offset rows are the mean plus and minus three sigma of ten mismatch samples at each corner. Both runs end in SIGNOFF PASS. doc/datasheet.md has the minimum, typical and maximum of every row, the model's parameters and the plots.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Status |
-|---|---|---|---|---|---|---|---|
-| dc_gain | at least 70 | 87.10 | 82.91 | 73.68 | 86.62 | dB | met |
-| phase_margin | at least 60 | 79.79 | 79.12 | 81.22 | 79.24 | deg | met, drawn cells extracted |
-| cm_phase_margin | at least 45 | 63.42 | 62.73 | 66.46 | 62.72 | deg | met, drawn cells extracted |
-| settling | at most 0.05 | 0.01229 | 0.0007995 | 0.01589 | 0.02139 | % | met, drawn cells extracted |
-| noise | at most 400 | 304.1 | 254.1 | 335.9 | 386.4 | uVrms | met, drawn cells extracted |
-| offset | at least -1.5, at most 1.5 | -0.8270 to 0.4576 | -0.7480 to 0.2568 | -0.9605 to 0.5949 | -0.9784 to 0.6171 | mV | met, drawn cells extracted |
-| offset_before_trim | no limit | -5.451 to 6.864 | -5.318 to 6.546 | -5.843 to 7.229 | -5.708 to 7.192 | mV | measured, drawn cells extracted (stretch) |
-| calibration_cycles | at most 64 | 33 | 33 | 33 | 33 | cycles | met, drawn cells extracted |
-| trim_span | at least 15 | 15.42 | 15.24 | 15.51 | 15.58 | mV | met |
-| trim_step | at most 0.5 | 0.4923 | 0.4869 | 0.4952 | 0.4977 | mV | met |
-| function_typical | at most 0.25 | 0.04618 |  |  |  | % FS | met, drawn cells extracted |
-| function | at most 0.25 | 0.04618 | 0.08538 | 0.04142 | 0.03977 | % FS | met, drawn cells extracted |
-| power | at most 4.5 | 1.742 |  |  |  | mW | met, drawn cells extracted |
-| startup | at most 25 | 3.803 | 2.056 | 4.482 | 5.566 | mV | met, drawn cells extracted |
-| model_agreement | at most 0.1 | 0.003500 | 0.008100 | 0.006100 | 0.001600 | % FS | met, drawn cells extracted |
-| model_sndr | at least 62 | 67.06 | 68.63 | 66.19 | 64.97 | dB | met, drawn cells extracted (stretch) |
-| logic_bench | at most 0 | 0 |  |  |  |  | met |
-| logic_reset | at most 0 | 0 |  |  |  |  | met |
-| flow_setup_slack | at least 0 | 157.7 |  |  |  | ns | met |
-| flow_hold_slack | at least 0 | 0.1138 |  |  |  | ns | met |
-| flow_violations | at most 0 | 0 |  |  |  |  | met |
-| area | no limit | 36,202 |  |  |  | um2 | measured (stretch) |
-| calibration_result | at least -0.9, at most 0.9 | -0.3844 to -0.3590 |  |  |  | mV | met, drawn cells extracted |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Unit | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| dc_gain | at least 70 | 87.10 | 82.91 | 73.68 | 86.62 | dB | extracted | met |
+| phase_margin | at least 60 | 79.79 | 79.12 | 81.22 | 79.24 | deg | extracted and schematic | met |
+| cm_phase_margin | at least 45 | 63.42 | 62.73 | 66.46 | 62.72 | deg | extracted and schematic | met |
+| settling | at most 0.05 | 0.01229 | 0.0007995 | 0.01589 | 0.02139 | % | extracted and schematic | met |
+| noise | at most 400 | 304.1 | 254.1 | 335.9 | 386.4 | uVrms | extracted and schematic | met |
+| offset | at least -1.5, at most 1.5 | -0.8270 to 0.4576 | -0.7480 to 0.2568 | -0.9605 to 0.5949 | -0.9784 to 0.6171 | mV | extracted and schematic | met |
+| offset_before_trim | no limit | -5.451 to 6.864 | -5.318 to 6.546 | -5.843 to 7.229 | -5.708 to 7.192 | mV | extracted and schematic | measured (stretch) |
+| calibration_cycles | at most 64 | 33 | 33 | 33 | 33 | cycles | extracted and schematic | met |
+| trim_span | at least 15 | 15.42 | 15.24 | 15.51 | 15.58 | mV | extracted | met |
+| trim_step | at most 0.5 | 0.4923 | 0.4869 | 0.4952 | 0.4977 | mV | extracted | met |
+| function_typical | at most 0.25 | 0.04618 |  |  |  | % FS | extracted and schematic | met |
+| function | at most 0.25 | 0.04618 | 0.08538 | 0.04142 | 0.03977 | % FS | extracted and schematic | met |
+| power | at most 4.5 | 1.742 |  |  |  | mW | extracted and schematic | met |
+| startup | at most 25 | 3.803 | 2.056 | 4.482 | 5.566 | mV | extracted and schematic | met |
+| model_agreement | at most 0.1 | 0.003500 | 0.008100 | 0.006100 | 0.001600 | % FS | model | met |
+| model_sndr | at least 62 | 67.06 | 68.63 | 66.19 | 64.97 | dB | model | met (stretch) |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  |  |  | RTL | met |
+| flow_setup_slack | at least 0 | 157.7 |  |  |  | ns | routed logic | met |
+| flow_hold_slack | at least 0 | 0.1138 |  |  |  | ns | routed logic | met |
+| flow_violations | at most 0 | 0 |  |  |  |  | routed logic | met |
+| area | no limit | 36,202 |  |  |  | um2 | extracted | measured (stretch) |
+| calibration_result | at least -0.9, at most 0.9 | -0.3844 to -0.3590 |  |  |  | mV | extracted and schematic | met |
 
 Every planted fault is caught in that run: Ahuja capacitors crossed to the other half (schematic and layout) fail phase_margin, the first stage's tail mirror at a quarter of its ratio fails settling, a calibration that keeps every trial bit fails calibration_result on the transistors and logic_bench around the model, and a gate wire of the core's layout script moved to the wrong bias net fails lvs.
 
