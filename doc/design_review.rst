@@ -208,6 +208,11 @@ Minor findings
      - The settling bench starts from the reset state with the load
        holding -1 V.
      - settling bench.
+   * - The datasheet printed model_sndr among the stage's figures and
+       left out that the calibrated code is held while the temperature
+       moves.
+     - The datasheet and the README say both in words.
+     - No bench runs either case.
 
 Second review
 -------------

@@ -601,9 +601,11 @@ Every figure below comes from one whole run of `{STAGE_RUN}`. The stage benches 
 
 The noise row is an estimate. ngspice has no periodic noise analysis, so it is the sampled kT/C term plus the hold-phase .noise integrated from 1 kHz to 10 GHz, at the worst of trim codes 0, 32 and 63. The trim rows are judged on the nominal devices, and their spread over ten mismatch seeds (`make seeds-trim`) is kept in [doc/seeds/trim.md](seeds/trim.md).
 
+The model_sndr row is the model's own figure. The model samples its input ideally and leaves out the tracking of the input switches, and on the transistors the stage falls short of 62 dB for a full-scale sine near Nyquist at ss_cold and ss_hot.
+
 ## Calibration
 
-sg_cal runs while cal is high, with the inputs at vcm and the OTA open loop. After reset release the first two clock edges pass through the synchronizer, and then each bit takes five cycles: one with ota_rst high, three to integrate and one that strobes cmp_clk. A trial bit is kept when cmp is low. cal falls on the edge of the sixth decision, which starts a sample phase, and done rises one cycle later. The specification allows 64 cycles, and the calibration bench counts {cycles} cycles from reset release to done on the transistors.
+sg_cal runs while cal is high, with the inputs at vcm and the OTA open loop. After reset release the first two clock edges pass through the synchronizer, and then each bit takes five cycles: one with ota_rst high, three to integrate and one that strobes cmp_clk. A trial bit is kept when cmp is low. cal falls on the edge of the sixth decision, which starts a sample phase, and done rises one cycle later. The specification allows 64 cycles, and the calibration bench counts {cycles} cycles from reset release to done on the transistors. The code is held until the next power-up, so the offset rows hold at the supply and temperature of the calibration, and a stage calibrated at ss_cold and run at ss_hot exceeds 1.5 mV at three sigma.
 
 {per_corner(run, "calibration", ["done_cycles", "code", "offset_after_mv"])}
 
@@ -633,7 +635,7 @@ The logic bench runs sg_cal against the real-number model in Icarus over random 
 
 ## Model parameters
 
-The real-number model takes its parameters from block simulations at each corner. The model bench prints them beside its agreement with the transistors and its SNDR.
+The real-number model takes its parameters from block simulations at each corner. The model bench prints them beside its agreement with the transistors and its SNDR. That SNDR is the model's own. sg_model takes vin as it stands at the start of each hold phase, so it samples ideally and leaves out the tracking of the input switches, and on the transistors the stage falls short of 62 dB for a full-scale sine near Nyquist at ss_cold and ss_hot.
 
 {per_corner(run, "model", MODEL_FIGURES)}
 """

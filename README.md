@@ -65,6 +65,8 @@ The table below is written by `make datasheet` (scripts/datasheet.py) from the w
 | area | no limit | 36,202 |  |  |  | um2 | extracted | measured (stretch) |
 | calibration_result | at least -0.9, at most 0.9 | -0.3844 to -0.3590 |  |  |  | mV | extracted and schematic | met |
 
+The model_sndr row is the model's own figure, because the model samples its input ideally and leaves out the tracking of the input switches. On the transistors the stage falls short of 62 dB for a full-scale sine near Nyquist at ss_cold and ss_hot.
+
 Every planted fault is caught in that run: Ahuja capacitors crossed to the other half (schematic and layout) fail phase_margin, the first stage's tail mirror at a quarter of its ratio fails settling, a calibration that keeps every trial bit fails calibration_result on the transistors and logic_bench around the model, and a gate wire of the core's layout script moved to the wrong bias net fails lvs.
 
 The headroom of every saturated device of ota_core and bias is checked on the schematics by `make test` at ss_cold and ss_hot (benches/headroom.sp, at least 50 mV at mid swing), because the extracted netlist renumbers the devices. The twin nets of the core's halves (x1p and x1n, sa and sb, outp and outn) match in extracted capacitance within 2 %, also a test of `make test`.
