@@ -51,15 +51,17 @@ Serious findings
        margin. The unit current comes from a replica of the input pair, so
        the step follows gm/Id.
      - trim bench (trim_step, trim_span); the offset row's ten seeds at
-       four corners; make seeds-trim over the same seeds outside CI
-       (signoff/pending, seed_spreads, until its record is made).
+       four corners. Open: make seeds-trim over the same seeds outside CI
+       (doc/seeds/trim.md) misses both trim rows, and stands in
+       signoff/pending as trim_step_mismatch.
    * - The slew is set by the first stage (I_tail/2Cc, 42 V/us), so a
        fault planted in the second-stage mirror would escape the settling
        row.
      - serious
      - The slew budget is corrected, and the planted settling fault is
        the first stage's tail mirror at a quarter of its ratio.
-     - Open: the [[fault]] entry on the settling row is not built yet.
+     - The tail_mirror [[fault]] entry, which fails the settling row in
+       the clean-clone CI run.
    * - Forty mismatch runs of the whole-stage calibration with the logic
        would not fit CI on two cores.
      - serious
@@ -248,7 +250,8 @@ simulated, gave three more cases.
      - Once ota_core is drawn, the stage benches instantiate its extracted
        netlist (its layout key in the configuration), so rows 1 to 5 are
        extracted figures.
-     - Open: the core is not drawn yet (signoff/pending).
+     - Every stage bench of the clean-clone CI run, with ota_core, bias
+       and tgate_fb extracted from their layouts.
    * - The SAR had no signal telling it when to sample, and which clk
        level is the hold phase was not stated.
      - serious
